@@ -1,0 +1,75 @@
+laiqor staircase, whole converter with the sequencer in co-simulation
+.option num_threads=1
+
+.include $ROOT/spice/laiqor_mdac.spice
+.include $ROOT/spice/laiqor_sub_adc.spice
+.include $ROOT/spice/laiqor_analog.spice
+.include $ROOT/spice/laiqor_digital.spice
+
+* the post script reads these lines: plain numbers only
+.param period=3.3333333e-07
+.param dwell=4.0e-06
+.param first_sample=5.8333333e-06
+.param level1=-0.76
+.param level2=-0.5
+.param level3=-0.2
+.param level4=-0.03
+.param level5=0.03
+.param level6=0.2
+.param level7=0.5
+.param level8=0.76
+
+* supplies and references through the package, 10 ohm and 2 nH a pin
+vavdd avdd_pad 0 {vdd}
+ravdd avdd_pad avdd_bond 10
+lavdd avdd_bond avdd 2n
+vdvdd dvdd_pad 0 {dvdd}
+rdvdd dvdd_pad dvdd_bond 10
+ldvdd dvdd_bond dvdd 2n
+vrefp_src vrefp_pad 0 1.3
+rrefp vrefp_pad vrefp_bond 10
+lrefp vrefp_bond vrefp 2n
+vrefn_src vrefn_pad 0 0.5
+rrefn vrefn_pad vrefn_bond 10
+lrefn vrefn_bond vrefn 2n
+vcm_src vcm_pad 0 0.9
+rcm vcm_pad vcm_bond 10
+lcm vcm_bond vcm 2n
+
+* 3 MHz clock and reset, 1 ns edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 1.1u 0 1.101u {dvdd})
+rrst rst_src rst_n 50
+
+* staircase, each level held for one conversion around its sampling instant, 1 kohm a side
+vstep step 0 pwl(0 {level1}
++ {first_sample+0.5*dwell} {level1} {first_sample+0.5*dwell+20n} {level2}
++ {first_sample+1.5*dwell} {level2} {first_sample+1.5*dwell+20n} {level3}
++ {first_sample+2.5*dwell} {level3} {first_sample+2.5*dwell+20n} {level4}
++ {first_sample+3.5*dwell} {level4} {first_sample+3.5*dwell+20n} {level5}
++ {first_sample+4.5*dwell} {level5} {first_sample+4.5*dwell+20n} {level6}
++ {first_sample+5.5*dwell} {level6} {first_sample+5.5*dwell+20n} {level7}
++ {first_sample+6.5*dwell} {level7} {first_sample+6.5*dwell+20n} {level8})
+esrc_p vinp_src 0 vol='0.9+v(step)/2'
+esrc_n vinn_src 0 vol='0.9-v(step)/2'
+rsrc_p vinp_src vinp 1k
+rsrc_n vinn_src vinn 1k
+
+* supply power in mW, as a node voltage for the average
+bpower supply_power 0 v='-(i(vavdd)*v(avdd_pad)+i(vdvdd)*v(dvdd_pad))*1e3'
+
+xanalog avdd 0 dvdd 0 vinp vinn vrefp vrefn vcm clk
++ role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4
++ ota_rst cmp_sel dhi dlo laiqor_analog
+xdigital dvdd 0 clk rst_n dhi dlo
++ role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4
++ ota_rst cmp_sel laiqor_digital
+
+.control
+set num_threads=1
+save vinp vinn supply_power
+tran 1n 38u
+meas tran power_mw avg v(supply_power) from=6u to=36u
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and worked
+from the specification and the plan alone. They worked cases by hand from the kit's model cards and
+simulated nothing. A second reading of the plan against the specification added cases S1 to S3,
+also without simulation. Each row gives the failing case, its severity, the fix and the test or run
+that covers it. A run named here as not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - fatal
+     - Roles and decisions changed on the falling clock edge while ph1 was still high. At ff_hot the
+       sampling set joined the summing node with its DAC still moving and kept about 50 fC of the
+       other set's charge (about 30 LSB).
+     - Every sequencer output and every decision reaches the switches through latches that are
+       closed while ph1 is high.
+     - ``staircase`` at ff_hot with the smallest bridge delays (``make staircase-r1``, outside CI);
+       ``clocks`` bench prints non-overlap and the latch-to-ph1 margin at each corner.
+   * - R2
+     - fatal
+     - A regular PMOS input pair at 0.45 V common mode needs about 1.16 V of gate drive at ss and
+       -40 C, which puts its common source above a 1.62 V supply.
+     - Input pair of ``pfet_01v8_lvt`` with its well tied to the common source.
+     - ``ota_gain`` bench prints the tail's drain-source voltage at ss_cold; ``loop`` and ``settle``
+       rows at ss_cold.
+   * - R3
+     - serious
+     - The flip-around does not cancel the OTA offset. An 8 mV input offset pushes a level near full
+       scale to the clipping code, and the endpoint fit is then skewed.
+     - Offset line in the budget, staircase ends at ±0.76 V, a run with a level at 0 or 1023 fails,
+       auto-zero in the idle half if the mismatch row misses.
+     - ``conversion_mismatch`` row (8 samples); unit test ``test_clipped_level_fails`` of the
+       staircase post script.
+   * - R4
+     - serious
+     - The gain error of a 60 dB OTA recurs in every cycle, about 1.1 LSB after the endpoint fit, and
+       the staircase budget summed to 3.5 LSB.
+     - OTA DC gain of 66 dB at least over ±0.4 V per side at every corner.
+     - ``ota_gain`` bench at each corner; ``conversion`` row.
+   * - R5
+     - serious
+     - 350 uV rms of distortion in one spur gives 63.7 dBc against the 66 dBc row.
+     - Each spur 190 uV or less after compensation.
+     - ``model_sfdr`` and ``model_sfdr_mismatch`` rows (the model is not built yet).
+   * - R6
+     - serious
+     - Counting each bench once, CI underestimated its CPU time by a factor of about three.
+     - Mismatch samples at tt only, staircase within 4 CPU-minutes, budget in CPU-minutes.
+     - CI log; the README records each bench's CPU time.
+   * - R7
+     - serious
+     - The common-mode loop senses the outputs inside the OTA, so a probe between the OTA and the
+       array never opens it.
+     - The loop passes through the OTA ports ``cmfb_sense`` and ``cmfb_ctrl``, joined in
+       ``laiqor_mdac``.
+     - ``cm_phase_margin`` row; the ``loop`` bench breaks the loop there and prints its operating
+       point.
+   * - R8
+     - serious
+     - Extracted rows sit in a configuration of kind models, which runs no DRC or LVS.
+     - Drawn leaves get layout keys and a configuration of kind analog each.
+     - Analog configurations of the drawn blocks (the layout is not drawn yet).
+   * - R9
+     - serious
+     - Compensation terms added after saturation let a code wrap from 1023 to about 1.
+     - Saturate after compensation.
+     - ``logic`` bench with ±0.9 V inputs (saturation now); coefficients of both signs when the
+       compensation stage is built.
+   * - R10
+     - minor
+     - A unity-gain hold in P1 cut the phase margin to about 47 degrees and sampled the input twice.
+     - No hold. The comparators take d1 from the input at the end of P0.
+     - ``logic`` bench checks the schedule; the ``loop`` row covers the only closed-loop
+       configuration.
+   * - R11
+     - minor
+     - Timed from t = 0 with a 10 us supply ramp, start-up could not meet its target.
+     - Time from avdd reaching 90%, ramps of 100 ns and 100 us.
+     - ``bias_startup`` row.
+   * - R12
+     - minor
+     - The noise line counted one input sample.
+     - Recomputed: input kT/C 105 uV, residue samples and OTA about 120 uV, 250 uV line kept.
+     - Model noise estimate, labelled as such (the model is not built yet).
+   * - S1
+     - serious
+     - Idle-half role bits launched on the falling edge stay latched until the new word arrives. At
+       the end of P1 a stale reset bit can discharge the set that has just sampled r1, and at the
+       end of P0 a stale track bit can reconnect set A to the input after its sampling instant.
+     - Idle-half bits and the OTA reset are launched on the rising edge and pass latches that are
+       transparent in ph1 and closed in ph2. Amplify-half bits and decisions stay as planned.
+     - ``logic`` bench checks the launching edge of every role bit; planted fault
+       ``idle_launch_edge``; ``phase_driver`` bench.
+   * - S2
+     - serious
+     - The compensation fit has an exact solution, c_p = 0 and s_p = -1 for every pattern, that
+       cancels the signal itself. A ratio figure taken before rounding can still pass.
+     - Constrain the sample-weighted means of c_p and s_p to zero, compute SFDR and SNDR from the
+       rounded 10-bit output, and fail a run whose fundamental gain moves.
+     - Model rows (the model is not built yet); the rule stands in the pending list.
+   * - S3
+     - serious
+     - A matched circuit at zero residue, without its bias, shows almost no differential ripple, so
+       the rejection row passes however poor the OTA is.
+     - The ``psrr`` bench includes ``laiqor_bias`` and gate drive from avdd, holds a near-full-scale
+       residue, and a row of the project's own runs it over mismatch samples.
+     - ``supply_rejection`` and ``supply_rejection_mismatch`` rows.
