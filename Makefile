@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test run
+.PHONY: all netlists rtl test run staircase-r1 blocks
 
 all: netlists rtl
 
@@ -13,9 +13,12 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-.PHONY: array
-array:
+.PHONY: generated
+generated:
 	python3 scripts/gen_mdac_array.py xschem/laiqor_mdac_array.sch
+	python3 scripts/gen_analog_core.py xschem
+	python3 scripts/gen_timing_cells.py xschem
+	python3 scripts/gen_benches.py benches
 
 SEQUENCER_RTL := rtl/laiqor_sequencer.sv
 
@@ -37,4 +40,15 @@ test: all
 	python3 -m pytest -q tests
 
 run: all
-	signoff sim signoff/laiqor.toml staircase --corner tt
+	signoff sim signoff/laiqor.toml staircase --corner tt --samples 0
+
+# outside CI: the ff_hot race check with the smallest bridge delays, and the block benches
+staircase-r1: all
+	signoff sim signoff/laiqor.toml staircase --corner ff_hot --samples 0 --at bridge_delay=1p
+
+BLOCK_BENCHES := switch ota_gain comparator clocks phase_driver
+CORNERS := tt ss_cold ff_hot
+
+blocks: all
+	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	    signoff sim signoff/laiqor.toml $$bench --corner $$corner --samples 0 || exit 1; done; done

@@ -1,5 +1,5 @@
 laiqor staircase, whole converter with the sequencer in co-simulation
-.option num_threads=1
+.option num_threads=1 klu
 
 .include $ROOT/spice/laiqor_mdac.spice
 .include $ROOT/spice/laiqor_sub_adc.spice
@@ -9,7 +9,7 @@ laiqor staircase, whole converter with the sequencer in co-simulation
 * the post script reads these lines: plain numbers only
 .param period=3.3333333e-07
 .param dwell=4.0e-06
-.param first_sample=5.8333333e-06
+.param first_sample=1.8333333e-06
 .param level1=-0.76
 .param level2=-0.5
 .param level3=-0.2
@@ -18,6 +18,17 @@ laiqor staircase, whole converter with the sequencer in co-simulation
 .param level6=0.2
 .param level7=0.5
 .param level8=0.76
+
+* The common-mode control node of the OTA is held only by capacitors, so the DC solution leaves it
+* anywhere, and from 80 mV off the refresh needs about 12 us to bring it back at ss_cold. Start it
+* at the bias diode voltage of the corner (0.41, 0.67 and 0.955 V at ss_cold, tt and ff_hot), which
+* is where the refresh holds it. The co-simulated sequencer can't be restarted, so an operating
+* point and a reset can't find it here.
+.param cmfb_start={vdd < 1.7 ? 0.41 : vdd < 1.9 ? 0.671 : 0.955}
+.ic v(xanalog.outp)=0.9 v(xanalog.outn)=0.9 v(xanalog.xmdac.cmfb)={cmfb_start}
+
+* sequencer bridge delay, made small for the ff_hot race check
+.param bridge_delay=100p
 
 * supplies and references through the package, 10 ohm and 2 nH a pin
 vavdd avdd_pad 0 {vdd}
@@ -64,12 +75,14 @@ xanalog avdd 0 dvdd 0 vinp vinn vrefp vrefn vcm clk
 + ota_rst cmp_sel dhi dlo laiqor_analog
 xdigital dvdd 0 clk rst_n dhi dlo
 + role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4
-+ ota_rst cmp_sel laiqor_digital
++ ota_rst cmp_sel laiqor_digital input_delay={bridge_delay} output_delay={bridge_delay}
 
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1 by default, which triples the time points of the analog part
+set xtrtol=7
 save vinp vinn supply_power
-tran 1n 38u
-meas tran power_mw avg v(supply_power) from=6u to=36u
+tran 2n 34u 0 5n
+meas tran power_mw avg v(supply_power) from=2u to=33u
 .endc
 .end

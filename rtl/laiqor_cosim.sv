@@ -1,4 +1,4 @@
-`timescale 1ps / 1ps
+`timescale 1ns / 1ns
 
 module laiqor_cosim (
     input  logic [3:0]  digital_in,
@@ -18,6 +18,9 @@ module laiqor_cosim (
         .code(code), .valid(valid)
     );
 
+    // The shim reports a time reversal whenever ngspice rejects a time point by more than one tick
+    // after Icarus has moved on. Rejected points reach back about 0.1 ns, so the tick is 1 ns.
+
     // d_cosim maps the first node of each instance vector to the most significant bit
     assign digital_out = {role_a, role_b, ota_rst, cmp_sel, valid};
 
@@ -28,7 +31,7 @@ module laiqor_cosim (
 
     always @(negedge digital_in[3]) begin
         if (valid === 1'b1) begin
-            $fwrite(codes, "%.9e %0d\n", $realtime * 1.0e-12, code);
+            $fwrite(codes, "%.9e %0d\n", $realtime * 1.0e-9, code);
             $fflush(codes);
         end
     end

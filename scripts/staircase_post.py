@@ -46,8 +46,12 @@ def read_codes(text):
     return codes
 
 
-def assign(levels, first_sample, dwell, period, codes, latency_periods=10.5):
-    """The code of each level: the conversion whose sampling instant falls in that level's dwell."""
+def assign(levels, first_sample, dwell, period, codes, latency_periods=11):
+    """The code of each level: the conversion whose sampling instant falls in that level's dwell.
+
+    The input is sampled at the end of P0's amplify half and the wrapper writes the code at the end
+    of P11's amplify half, 11 periods later.
+    """
     found = {}
     for time, code in codes:
         sampled = time - latency_periods * period

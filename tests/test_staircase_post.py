@@ -25,9 +25,9 @@ def ideal(volts):
 def codes_file(codes, extra_before=True):
     rows = []
     if extra_before:
-        rows.append(f"{FIRST - DWELL + 10.5 * PERIOD:.9e} 512")
+        rows.append(f"{FIRST - DWELL + 11 * PERIOD:.9e} 512")
     for index, code in enumerate(codes):
-        rows.append(f"{FIRST + index * DWELL + 10.5 * PERIOD + 2e-9:.9e} {code}")
+        rows.append(f"{FIRST + index * DWELL + 11 * PERIOD + 2e-9:.9e} {code}")
     return "\n".join(rows) + "\n"
 
 

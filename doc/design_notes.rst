@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each failure met while the first converter was built, with its cause and the fix. Figures are from
+schematic simulation at the corner named.
+
+Switches and array
+------------------
+
+Bottom-plate gate too resistive at ss_cold
+   The first transmission gate (lvt, 4/0.15 and 8/0.35) measured 2.6 kOhm at 0.9 V at ss_cold in
+   the ``switch`` bench. With its source at 0.9 V the lvt NMOS has enough body effect to be almost
+   off at -40 C and 1.62 V, so the PMOS carries the whole budget. The PMOS was widened to 20/0.35
+   (24/0.35 on the mid-scale DAC gate), giving 1.14 kOhm and 0.96 kOhm.
+
+OTA and bias
+------------
+
+Common-mode correction of the wrong sign
+   A passive switched-capacitor CMFB that acts on the first stage directly is inverted by the second
+   stage. ``cmfb_ctrl`` now drives a PMOS into the diode of the first-stage load mirror, so a rising
+   control voltage lowers the output common mode.
+
+Bias current half its design value
+   ``res_high_po`` came out near 330 Ohm a square in the kit models and the core ran partly in weak
+   inversion, giving 5.3 uA. The degeneration resistor was shortened to 25.5 squares and the VCMI
+   resistor resized to 138 squares.
+
+Gain short of 66 dB
+   A regular-Vt second-stage NMOS held the first-stage output at 0.76 V and left the input pair
+   0.3 V of drain-source voltage (64.7 dB at tt). An lvt NMOS at L = 2 gives 67.6 dB at ff_hot, the
+   worst corner.
+
+Gain bench at the wrong common mode
+   The gain bench first held the inputs at 0.45 V, but VCMI is 0.69 V at ff_hot and 0.45 V pushed the
+   pair near triode (52.7 dB). The bench now takes the bias's own VCMI.
+
+Common-mode phase margin of 21 to 31 degrees
+   A pole near 35 MHz at the load-mirror gate and a common-mode feedback factor of about 0.7. The CMFB
+   diode current was doubled and 0.8 pF was added from ``cmfb_ctrl`` to avdd (62 to 68 degrees).
+
+Differential crossover low at ss_cold
+   16.2 MHz at ss_cold with 0.8 pF of Miller capacitance, and 59.4 degrees at ff_hot. Cc went to
+   0.65 pF and the zero resistor to 4.6 kOhm (20.6 MHz, 68 to 75 degrees).
+
+Operating point of a switched-capacitor circuit
+   The DC solution failed or left ``cmfb_ctrl`` and the summing nodes where leakage put them, and the
+   transients started with the outputs near 0 V. The AC benches hold these nodes through 1 MH
+   inductors from bench sources, which stay out of the loops, print the operating point and void the
+   run when it is not the working state. Transient benches set ``.ic`` on the outputs and on
+   ``cmfb_ctrl`` from the bias's own diode voltage, found by a first operating point.
+
+Benches and logic
+-----------------
+
+Comparisons in ngspice control blocks
+   ``<`` and ``>`` in a ``.control`` expression are taken as file redirection, so a test silently
+   wrote a file instead of comparing. Use ``lt`` and ``gt``.
+
+Co-simulation image not found
+   signoff links an Icarus image into the run folder only when its ``sim_args`` path starts with
+   ``$ROOT``. A relative path gave "Unable to open input file".
+
+Icarus crash on a queue in an automatic task
+   Icarus 13 crashes when ``.size()`` is taken of a queue declared inside an automatic task. The
+   queue moved to module scope.
+
+Two processes writing one vector
+   Idle and amplify bits of a role word were written from two ``always_ff`` blocks, which the
+   language forbids. They are now separate registers joined at the output.
