@@ -41,6 +41,7 @@ test: all
 
 run: all
 	signoff sim signoff/laiqor.toml staircase --corner tt --samples 0
+	cat build/signoff/laiqor.sim.staircase/spec/staircase/tt/post.log
 
 # outside CI: the ff_hot race check with the smallest bridge delays, and the block benches
 staircase-r1: all

@@ -41,7 +41,7 @@ xdriver_b avdd 0 ph1 ph1e ph2 ph2e b_role0 b_role1 b_role2 b_role3 b_role4 dhi d
 + b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b b_dacp b_dacp_b b_dacz b_dacz_b
 + b_dacm b_dacm_b b_rst b_rst_b b_otarst b_otarst_b laiqor_phase_driver
 
-xsub avdd 0 vinp vinn outp outn vrefp vrefn ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
+xsub avdd 0 vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
 
 * switch gates of the array, about 150 fF a net
 xl1 a_topcm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1

@@ -33,7 +33,7 @@ vclk clk_src 0 pulse({vdd} 0 3n 1n 1n 165.667n 333.333n)
 rclk clk_src clk 100
 xclock avdd 0 clk ph1 ph1e ph2 ph2e strobe laiqor_clock_generator
 
-xsub avdd_sub 0 vinp vinn outp outn vrefp vrefn ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
+xsub avdd_sub 0 vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
 * decisions start from zero so that each one is an edge
 .ic v(dhi)=0 v(dlo)=0 v(xsub.hi_outlo)={vdd} v(xsub.lo_outhi)={vdd} v(xsub.xmux.sel_q)={vdd}
 

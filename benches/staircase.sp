@@ -79,8 +79,8 @@ xdigital dvdd 0 clk rst_n dhi dlo
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1 by default, which triples the time points of the analog part
-set xtrtol=7
+* XSPICE devices cut trtol to 1, which triples the time points. Leave it there: with 7, single
+* steps of about 1 ns across the logic edges settled latches in their wrong state at ss_cold.
 save vinp vinn supply_power
 tran 2n 34u 0 5n
 meas tran power_mw avg v(supply_power) from=2u to=33u

@@ -68,3 +68,47 @@ Icarus crash on a queue in an automatic task
 Two processes writing one vector
    Idle and amplify bits of a role word were written from two ``always_ff`` blocks, which the
    language forbids. They are now separate registers joined at the output.
+
+Whole converter
+---------------
+
+Staircase run lost to a floating common-mode node
+   The OTA's common-mode control node is held only by capacitors, so the operating point leaves it
+   wherever leakage puts it. Started 80 mV high at ss_cold, it drove both outputs to ground, every
+   decision read -1 and the first three levels read 0, 64 and 368. The switched-capacitor refresh
+   moves it by about 8% of its error a period, so it took about 12 us to recover. An operating point
+   followed by a reset would find the right value, but the co-simulated sequencer can't be restarted
+   in one ngspice run. The deck starts the node at the bias diode voltage of its corner.
+
+Decision lost when the strobe fell
+   The first conversion at tt read 0 for -0.76 V. At the end of P2 the lower comparator decided
+   correctly on -0.64 V, but its strobe stayed high through ph2 while the OTA reset pulled its input
+   to about -0.03 V, past the threshold the other way. As the strobe fell, the weakened latch flipped,
+   the SR latch followed, and the flip reached the phase drivers 0.3 ns before their decision latches
+   closed. Whether it got through depended on the time step, so the same level passed in one run and
+   failed in the next. The sub-ADC input switches now track only in ph1 and hold in ph2, so the input
+   keeps its sign until the strobe has fallen. ``laiqor_sub_adc`` gained a ``ph1`` port for this.
+
+Role latch flipped on a coarse time step
+   At ss_cold set A's input switch stayed on through P1, so the DAC fought the input source and the
+   first residue came out 66 mV short. The amplify-group latch for the track bit held 0 correctly
+   until ph2 fell, then read 1. ngspice had taken one step of 0.8 ns across the closing edge, in
+   which the input gate turned off and the clocked keeper turned on, and the solution settled the
+   loop in its other state. The role and select latches now have no keeper. They hold for half a
+   period at most, which their gate capacitance does at ff_hot (``phase_driver`` bench, which
+   disturbs each input while its latch is closed).
+
+Time reversal in the co-simulation
+   ngspice rejects time points by up to about 0.1 ns after Icarus has already moved on, and the
+   Icarus shim reports each one as an error when the Verilog tick is 1 ps. The sequencer and its
+   wrapper now use a 1 ns tick, which the rejected points never reach back across.
+
+Staircase CPU time
+   The staircase takes about 25 CPU-minutes at tt against a budget of 4. Four fifths of its time
+   points fall in the 8 ns after each clock edge, where the clock generator, both phase drivers,
+   the comparators and the bridges switch in turn. XSPICE devices cut ngspice's trtol to 1, and
+   setting it back to 7 (``set xtrtol=7``) cut the time points by half, but steps of about 1 ns
+   across the logic edges then settled latches in their wrong state (see the role latch above, and
+   a second wrong code at ss_cold after the keepers were gone). A relative tolerance of 3e-3 gave
+   wrong codes too (177 for -0.76 V), and so did a trtol of 15. Both stay at their defaults, and
+   fewer logic stages switching after each edge is the way to a shorter run.

@@ -87,11 +87,12 @@ def tgate(s, a, b, enable, enable_b, wn, wp, reason, lvt=False):
 
 def latch(s, d, q, q_b, enable, enable_b, reason):
     """Transparent while enable is high."""
+    # No keeper: these latches hold for half a period at most, and with a clocked keeper a coarse
+    # time step across the closing edge could settle the loop in its other state.
     node = q + "_m"
     tgate(s, d, node, enable, enable_b, 0.42, 0.42, reason)
     inv(s, node, q_b, 0.42, 0.84, reason)
     inv(s, q_b, q, 0.42, 0.84, reason)
-    tgate(s, q, node, enable_b, enable, 0.42, 0.42, reason + ", keeper")
 
 
 def comparator():
@@ -131,28 +132,37 @@ def comparator():
 
 def sub_adc_mux():
     s = new_sheet([("inout", "avdd"), ("inout", "avss"), ("in", "vinp"), ("in", "vinn"), ("in", "outp"),
-                   ("in", "outn"), ("in", "ph2"), ("in", "cmp_sel"), ("in", "tap_hi"), ("in", "tap_lo"),
-                   ("out", "cmpp"), ("out", "cmpn"), ("out", "refhi"), ("out", "reflo")])
+                   ("in", "outn"), ("in", "ph1"), ("in", "ph2"), ("in", "cmp_sel"), ("in", "tap_hi"),
+                   ("in", "tap_lo"), ("out", "cmpp"), ("out", "cmpn"), ("out", "refhi"), ("out", "reflo")])
 
     inv(s, "ph2", "ph2_b", 0.42, 0.84, "local clock complement, smallest balanced size")
+    inv(s, "ph1", "ph1_b", 0.42, 0.84, "local clock complement, smallest balanced size")
     s.next_row()
     latch(s, "cmp_sel", "sel_q", "sel_qb", "ph2", "ph2_b", "select latch, smallest balanced size")
     s.next_row()
-    inv(s, "sel_qb", "sel", 0.42, 0.84, "drives four switch gates, smallest balanced size")
-    inv(s, "sel", "sel_b", 0.42, 0.84, "drives four switch gates, smallest balanced size")
+    inv(s, "sel_qb", "sel", 0.42, 0.84, "smallest balanced size")
+    inv(s, "sel", "sel_b", 0.42, 0.84, "smallest balanced size")
+    s.next_row()
+
+    # The inputs track only in ph1 and hold in ph2. A StrongARM held in evaluation through ph2 flips
+    # when the OTA reset reverses its input, and the flip reached the decision latches.
+    nand(s, ["sel", "ph1"], "track_in_b", 0.42, 0.42, "track gate, smallest size")
+    inv(s, "track_in_b", "track_in", 0.42, 0.84, "drives two switch gates, smallest balanced size")
+    nand(s, ["sel_b", "ph1"], "track_out_b", 0.42, 0.42, "track gate, smallest size")
+    inv(s, "track_out_b", "track_out", 0.42, 0.84, "drives two switch gates, smallest balanced size")
     s.next_row()
 
     reason = "low Vt for mid-rail, small input load"
-    tgate(s, "vinp", "cmpp", "sel", "sel_b", 1, 2, reason, lvt=True)
-    tgate(s, "vinn", "cmpn", "sel", "sel_b", 1, 2, reason, lvt=True)
+    tgate(s, "vinp", "cmpp", "track_in", "track_in_b", 1, 2, reason, lvt=True)
+    tgate(s, "vinn", "cmpn", "track_in", "track_in_b", 1, 2, reason, lvt=True)
     s.next_row()
-    tgate(s, "outp", "cmpp", "sel_b", "sel", 1, 2, reason, lvt=True)
-    tgate(s, "outn", "cmpn", "sel_b", "sel", 1, 2, reason, lvt=True)
+    tgate(s, "outp", "cmpp", "track_out", "track_out_b", 1, 2, reason, lvt=True)
+    tgate(s, "outn", "cmpn", "track_out", "track_out_b", 1, 2, reason, lvt=True)
     s.next_row()
 
     dummy = "copy of the input switch, equal kickback path"
-    tgate(s, "tap_hi", "refhi", "avdd", "avss", 1, 2, dummy, lvt=True)
-    tgate(s, "tap_lo", "reflo", "avdd", "avss", 1, 2, dummy, lvt=True)
+    tgate(s, "tap_hi", "refhi", "ph1", "ph1_b", 1, 2, dummy, lvt=True)
+    tgate(s, "tap_lo", "reflo", "ph1", "ph1_b", 1, 2, dummy, lvt=True)
     s.next_row()
     tgate(s, "tap_hi", "refhi", "avss", "avdd", 1, 2, dummy + ", off", lvt=True)
     tgate(s, "tap_lo", "reflo", "avss", "avdd", 1, 2, dummy + ", off", lvt=True)

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Code error of the staircase run, after an endpoint gain and offset fit.
-
-Reads the deck as it ran (run.sp, for the staircase parameters) and the codes that the
-sequencer wrapper wrote (codes.txt: time in seconds and code, one conversion a line).
-"""
+"""Code error of the staircase run after an endpoint gain and offset fit."""
 
 import argparse
 import os

@@ -23,7 +23,7 @@ xmdac avdd avss vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
 + b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b
 + otarst otarst_b ibias ph1 ph2 laiqor_mdac
 
-xsub_adc avdd avss vinp vinn outp outn vrefp vrefn ph2 strobe cmp_sel dhi_int dlo_int laiqor_sub_adc
+xsub_adc avdd avss vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel dhi_int dlo_int laiqor_sub_adc
 
 * decisions to the sequencer through kit cells on the logic supply
 xbuffer_hi dhi_int dvss dvss dvdd dvdd dhi sky130_fd_sc_hd__buf_2

@@ -1,9 +1,7 @@
-* laiqor_sub_adc: input mux, threshold ladder and the two comparators
+.subckt laiqor_sub_adc avdd avss vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel dhi dlo
 
-.subckt laiqor_sub_adc avdd avss vinp vinn outp outn vrefp vrefn ph2 strobe cmp_sel dhi dlo
-
-* input select, latched in ph2, with matching switches on the taps
-xmux avdd avss vinp vinn outp outn ph2 cmp_sel tap_hi tap_lo cmpp cmpn refhi reflo laiqor_sub_adc_mux
+* input select latched in ph2, tracking in ph1 and holding in ph2, with matching switches on the taps
+xmux avdd avss vinp vinn outp outn ph1 ph2 cmp_sel tap_hi tap_lo cmpp cmpn refhi reflo laiqor_sub_adc_mux
 
 * threshold ladder, 3:2:3 of equal units from vrefp to vrefn
 xr1 vrefp ladder1 avss sky130_fd_pr__res_high_po w=1 l=28 mult=1 m=1
