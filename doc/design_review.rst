@@ -23,8 +23,9 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
        other set's charge (about 30 LSB).
      - Every sequencer output and every decision reaches the switches through latches that are
        closed while ph1 is high.
-     - ``staircase`` at ff_hot with the smallest bridge delays (``make staircase-r1``, outside CI);
-       ``clocks`` bench prints non-overlap and the latch-to-ph1 margin at each corner.
+     - ``staircase`` at ff_hot with 1 ps bridge delays (``make staircase-r1``, outside CI): all eight
+       levels within 0.26 LSB on the schematic; ``clocks`` bench and its ``latch_margin`` row give
+       non-overlap and the latch-to-ph1 margin at each corner.
    * - R2
      - fatal
      - A regular PMOS input pair at 0.45 V common mode needs about 1.16 V of gate drive at ss and

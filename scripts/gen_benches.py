@@ -117,11 +117,7 @@ xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bi
 
 {REFERENCES}
 
-* 0.4 V differential input through 1 kOhm, d = 0, so the residue is 0.8 V
-vinp_source vinp_pin 0 1.1
-rinp vinp_pin vinp 1k
-vinn_source vinn_pin 0 0.7
-rinn vinn_pin vinn 1k
+{source_input(1.1, 0.7, "* 0.4 V differential input through 1 kOhm, d = 0, so the residue is 0.8 V")}
 
 * gate drive: set a tracks in ph2 and amplifies in ph1, set b resets and then samples the output
 {block}
@@ -157,6 +153,14 @@ meas tran out_cm_v find common at={amplify + 150:.2f}n
 """
 
 
+def source_input(positive, negative, comment):
+    return f"""{comment}
+vinp_source vinp_pin 0 {positive}
+rinp vinp_pin vinp 1k
+vinn_source vinn_pin 0 {negative}
+rinn vinn_pin vinn 1k"""
+
+
 def psrr():
     warm = 1
     ripple_delay = 100.0
@@ -178,11 +182,7 @@ xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bi
 
 {REFERENCES}
 
-* 0.38 V differential input through 1 kOhm, d = 0, so the held residue is 0.76 V
-vinp_source vinp_pin 0 1.09
-rinp vinp_pin vinp 1k
-vinn_source vinn_pin 0 0.71
-rinn vinn_pin vinn 1k
+{source_input(1.09, 0.71, "* 0.38 V differential input through 1 kOhm, d = 0, so the held residue is 0.76 V")}
 
 * gate drive from avdd: set a tracks, then amplifies until the end, set b samples the output
 {block}

@@ -37,11 +37,54 @@ code.
 
 ## Results
 
-Every figure below comes from a simulation of the schematics (no layout is drawn yet). Each row
-names the run that produced it: `signoff sim signoff/laiqor.toml BENCH --corner C --samples 0` on
-the netlists built from this tree.
+Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-20
+(`signoff run signoff/laiqor.toml`, verdict SIGNOFF OPEN with every miss listed in
+`signoff/pending`). Every analog figure is from the schematics. No layout is drawn yet, so the rows
+that the specification asks for after extraction are met on the schematic only.
 
-{{RESULTS}}
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.70 LSB | 0.70 LSB | 0.26 LSB | schematic |
+| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.26 to 0.70 LSB | | | schematic |
+| Supply power while converting | 2 mW | 0.51 mW | 0.30 mW | 1.00 mW | schematic |
+| Residue error 150 ns after a 0.8 V step | 0.6 mV | 0.0003 mV | 0.026 mV | 0.0002 mV | schematic, not extracted |
+| Phase margin, gain-of-2 loop | 60 deg | 71.6 deg | 74.8 deg | 68.1 deg | schematic, not extracted |
+| Loop crossover | | 25.4 MHz | 20.6 MHz | 31.1 MHz | schematic |
+| Common-mode loop phase margin | 45 deg | 65.9 deg | 67.7 deg | 61.6 deg | schematic, not extracted |
+| Bias start-up to half current, worst of both ramps | 10 us | 0.037 us | 0.057 us | 0.025 us | schematic, not extracted |
+| Supply rejection at 1 MHz, input-referred | 50 dB | 68.4 dB | 56.9 dB | 65.6 dB | schematic, not extracted |
+| Supply rejection, 8 mismatch samples at tt | 50 dB | 62.7 to 68.7 dB | | | schematic |
+| OTA DC gain, lowest over ±0.4 V a side | 66 dB | 70.9 dB | 71.9 dB | 67.6 dB | schematic |
+| OTA tail drain-source voltage | | 0.74 V | 0.53 V | 0.86 V | schematic |
+| OTA supply current | | 244 uA | 156 uA | 411 uA | schematic |
+| Least and largest clock non-overlap | 2 and 8 ns | 3.13, 3.32 ns | 4.83, 4.99 ns | 2.46, 2.57 ns | schematic |
+| Latch close to ph1 rise | 0.5 ns | 3.24 ns | 4.86 ns | 2.49 ns | schematic |
+| Amplify half | 150 ns | 163.4 ns | 161.8 ns | 164.1 ns | schematic |
+| Comparator decision, 1 mV overdrive | 10 ns | 1.09 ns | 1.53 ns | 0.94 ns | schematic |
+| Sub-ADC trip points | ±0.2 V within 50 mV | ±199.3 mV | ±199.5 mV | ±198.7 mV | schematic |
+| Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic |
+| Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1226, 0 | | | RTL |
+| Model SFDR, SNDR, agreement | 66 dBc, 56 dB, 1 LSB | not built | | | model |
+| Routed sequencer slack and violations | 0 | not built | | | flow |
+
+Two runs outside CI complete the picture. The staircase at ff_hot with 1 ps bridge delays
+(`make staircase-r1`, 2026-12-20) reads every level within 0.26 LSB, so the sequencer's output delay
+does not race ph1. The `switch` bench (`signoff sim signoff/laiqor.toml switch --corner C`,
+2026-12-20) gives a bottom-plate transmission gate of 398, 1138 and 268 Ohm at 0.9 V (tt, ss_cold,
+ff_hot), the mid-scale DAC gate 360, 963 and 247 Ohm, and the top-plate switch 332, 458 and 309 Ohm.
+
+The staircase at tt reads:
+
+| Level | Code | Error after endpoint fit |
+|---|---|---|
+| -0.760 V | 25 | 0.00 LSB |
+| -0.500 V | 192 | +0.57 LSB |
+| -0.200 V | 384 | +0.53 LSB |
+| -0.030 V | 493 | +0.70 LSB |
+| +0.030 V | 531 | +0.30 LSB |
+| +0.200 V | 640 | +0.47 LSB |
+| +0.500 V | 832 | +0.43 LSB |
+| +0.760 V | 998 | 0.00 LSB |
 
 The rows of the specification that are not met or not built yet, and the parts still to come, are
 listed in `signoff/pending`, which CI prints.
@@ -83,7 +126,29 @@ must each turn a passing row into a failing one.
 
 One thread a run, on this machine, schematic netlists.
 
-{{CPU}}
+Measured with `/usr/bin/time` around `signoff sim signoff/laiqor.toml BENCH --corner tt --samples 0`
+(user time, including signoff's own start-up of about one second), one thread a run, schematic
+netlists, on the 8-core machine that runs CI.
+
+| Bench | CPU time | Budget |
+|---|---|---|
+| staircase | about 24 min (ss_cold, 24.3 min) | 4 min, missed (Design notes, Staircase CPU time) |
+| settle | 52 s | 1 min |
+| psrr | 36 s | 1 min |
+| clocks | 32 s | 1 min |
+| comparator | 29 s | 1 min |
+| phase_driver | 23 s | 1 min |
+| cosim (not in CI) | 22 s | 1 min |
+| startup | 14 s | 1 min |
+| loop | 1.9 s | 1 min |
+| logic | 1.7 s | 1 min |
+| ota_gain | 1.4 s | 1 min |
+| switch (not in CI) | 1.3 s | 1 min |
+
+A whole `signoff run` simulates the staircase eleven times (three corners and eight mismatch
+samples), so it needs about 300 CPU-minutes. In the CI run above its specification check took
+56 minutes on 8 cores, which is over the 30-minute aim, and on a 2-core machine it would exceed
+CI's 120 minutes.
 
 ## Layout of the tree
 
