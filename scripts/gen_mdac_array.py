@@ -30,13 +30,23 @@ GATES = ["topcm", "topsum", "vin", "vin_b", "csout", "csout_b", "cfout", "cfout_
          "dacp", "dacp_b", "dacz", "dacz_b", "dacm", "dacm_b", "rst", "rst_b"]
 
 
-def top_switch(sheet, name, x, y, drain, gate, source):
-    sheet.mos("nfet_01v8", TOP_W, TOP_L, drain, gate, source, "avss", name=name, at=(x, y))
+TOP_REASON = "4/0.15: 500 ohm at vcmi, ss, -40 C"
+SIGNAL_REASON = ("4/0.15 lvt with 20/0.35 lvt: about 1 kohm at 0.9 V, ss, -40 C, 1.62 V, "
+                 "where the PMOS carries it alone")
+DAC_MID_REASON = "4/0.15 lvt with 24/0.35 lvt: vcm is the worst level for a gate, 1 kohm DAC budget"
+RESET_REASON = "2/0.15 lvt with 8/0.35 lvt: a whole idle half to settle"
+OTA_RESET_REASON = "4/0.15 lvt with 20/0.35 lvt: shorts the outputs within the idle half"
+UNIT_REASON = "7.76 um square, 125 fF unit, a separate instance for mismatch"
 
 
-def transmission_gate(sheet, name, x, y, a, b, gate, gate_b, nmos_w=TG_NW, pmos_w=TG_PW):
-    sheet.mos("nfet_01v8_lvt", nmos_w, TG_NL, a, gate, b, "avss", name=f"MN{name}", at=(x, y))
-    sheet.mos("pfet_01v8_lvt", pmos_w, TG_PL, a, gate_b, b, "avdd", name=f"MP{name}", at=(x + 120, y))
+def top_switch(sheet, name, x, y, drain, gate, source, reason=TOP_REASON):
+    sheet.mos("nfet_01v8", TOP_W, TOP_L, drain, gate, source, "avss", reason=reason, name=name, at=(x, y))
+
+
+def transmission_gate(sheet, name, x, y, a, b, gate, gate_b, reason, nmos_w=TG_NW, pmos_w=TG_PW):
+    sheet.mos("nfet_01v8_lvt", nmos_w, TG_NL, a, gate, b, "avss", reason=reason, name=f"MN{name}", at=(x, y))
+    sheet.mos("pfet_01v8_lvt", pmos_w, TG_PL, a, gate_b, b, "avdd", reason=reason, name=f"MP{name}",
+              at=(x + 120, y))
 
 
 def set_side(sheet, group, side, x0, y0):
@@ -52,34 +62,30 @@ def set_side(sheet, group, side, x0, y0):
     tag = f"{group.upper()}{side.upper()}"
 
     for unit in range(4):
-        sheet.mim(UNIT_W, UNIT_W, top, cs_bottom, name=f"CS{tag}{unit}", at=(x0 + 80 * unit, y0))
-        sheet.mim(UNIT_W, UNIT_W, top, cf_bottom, name=f"CF{tag}{unit}", at=(x0 + 80 * unit, y0 + 120))
-    sheet.note(x0, y0 - 70, "Cs and Cf: 4 units of 125 fF each, separate for mismatch")
+        sheet.mim(UNIT_W, UNIT_W, top, cs_bottom, reason=UNIT_REASON, name=f"CS{tag}{unit}",
+                  at=(x0 + 80 * unit, y0))
+        sheet.mim(UNIT_W, UNIT_W, top, cf_bottom, reason=UNIT_REASON, name=f"CF{tag}{unit}",
+                  at=(x0 + 80 * unit, y0 + 120))
 
     row = y0 + 260
     top_switch(sheet, f"MTC{tag}", x0, row, top, gate("topcm"), "vcmi")
     top_switch(sheet, f"MTS{tag}", x0 + 120, row, top, gate("topsum"), summing)
-    sheet.note(x0 - 20, row + 50, "4/0.15: 500 ohm at vcmi, ss, -40 C")
 
     switches = [
-        ("VS", cs_bottom, vin, "vin", TG_NW, TG_PW),
-        ("VF", cf_bottom, vin, "vin", TG_NW, TG_PW),
-        ("OS", cs_bottom, out, "csout", TG_NW, TG_PW),
-        ("OF", cf_bottom, out, "cfout", TG_NW, TG_PW),
-        ("DH", cs_bottom, high, "dacp", TG_NW, TG_PW),
-        ("DZ", cs_bottom, "vcm", "dacz", TG_NW, DAC_MID_PW),
-        ("DL", cs_bottom, low, "dacm", TG_NW, TG_PW),
-        ("RS", cs_bottom, "vcm", "rst", RESET_NW, RESET_PW),
-        ("RF", cf_bottom, "vcm", "rst", RESET_NW, RESET_PW),
+        ("VS", cs_bottom, vin, "vin", TG_NW, TG_PW, SIGNAL_REASON),
+        ("VF", cf_bottom, vin, "vin", TG_NW, TG_PW, SIGNAL_REASON),
+        ("OS", cs_bottom, out, "csout", TG_NW, TG_PW, SIGNAL_REASON),
+        ("OF", cf_bottom, out, "cfout", TG_NW, TG_PW, SIGNAL_REASON),
+        ("DH", cs_bottom, high, "dacp", TG_NW, TG_PW, SIGNAL_REASON),
+        ("DZ", cs_bottom, "vcm", "dacz", TG_NW, DAC_MID_PW, DAC_MID_REASON),
+        ("DL", cs_bottom, low, "dacm", TG_NW, TG_PW, SIGNAL_REASON),
+        ("RS", cs_bottom, "vcm", "rst", RESET_NW, RESET_PW, RESET_REASON),
+        ("RF", cf_bottom, "vcm", "rst", RESET_NW, RESET_PW, RESET_REASON),
     ]
-    for index, (kind, a, b, g, nmos_w, pmos_w) in enumerate(switches):
+    for index, (kind, a, b, g, nmos_w, pmos_w, reason) in enumerate(switches):
         x = x0 + 300 * (index % 3)
         y = row + 140 + 120 * (index // 3)
-        transmission_gate(sheet, f"{kind}{tag}", x, y, a, b, gate(g), gate(g + "_b"), nmos_w, pmos_w)
-    sheet.note(x0 - 20, row + 500, "signal and DAC gates lvt 4/0.15 and 20/0.35: about 1 kohm "
-               "at 0.9 V, ss, -40 C, 1.62 V, where the PMOS carries it alone")
-    sheet.note(x0 - 20, row + 530, "DAC mid-scale PMOS 24/0.35: vcm is the worst level for a gate")
-    sheet.note(x0 - 20, row + 560, "reset gates 2/0.15 and 8/0.35: a whole idle half to settle")
+        transmission_gate(sheet, f"{kind}{tag}", x, y, a, b, gate(g), gate(g + "_b"), reason, nmos_w, pmos_w)
 
     sheet.wire_load(top, "10f", name=f"CW{tag}T", at=(x0 + 360, y0))
     sheet.wire_load(cs_bottom, "8f", name=f"CW{tag}S", at=(x0 + 420, y0))
@@ -102,9 +108,10 @@ def build():
             set_side(sheet, group, side, 1000 * column, 1000 * row)
 
     x0, y0 = 2100, 0
-    top_switch(sheet, "MRSP", x0, y0, "sump", "otarst", "vcmi")
-    top_switch(sheet, "MRSN", x0 + 120, y0, "sumn", "otarst", "vcmi")
-    transmission_gate(sheet, "RO", x0, y0 + 140, "outp", "outn", "otarst", "otarst_b")
+    reset_reason = "4/0.15: summing node to vcmi within the idle half"
+    top_switch(sheet, "MRSP", x0, y0, "sump", "otarst", "vcmi", reset_reason)
+    top_switch(sheet, "MRSN", x0 + 120, y0, "sumn", "otarst", "vcmi", reset_reason)
+    transmission_gate(sheet, "RO", x0, y0 + 140, "outp", "outn", "otarst", "otarst_b", OTA_RESET_REASON)
     sheet.note(x0 - 20, y0 - 60, "OTA reset: summing nodes to vcmi, outputs shorted")
     sheet.wire_load("sump", "15f", name="CWSP", at=(x0 + 300, y0))
     sheet.wire_load("sumn", "15f", name="CWSN", at=(x0 + 360, y0))
