@@ -13,13 +13,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-.PHONY: generated
-generated:
-	python3 scripts/gen_mdac_array.py xschem/laiqor_mdac_array.sch
-	python3 scripts/gen_analog_core.py xschem
-	python3 scripts/gen_timing_cells.py xschem
-	python3 scripts/gen_benches.py benches
-
 SEQUENCER_RTL := rtl/laiqor_sequencer.sv
 
 rtl: build/rtl/laiqor_cosim.vvp build/rtl/laiqor_sequencer_tb.vvp build/rtl/laiqor_reset_tb.vvp
