@@ -2,11 +2,33 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test run staircase-r1 blocks
+.PHONY: all netlists layout layout-png rtl test run staircase-r1 blocks
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
+
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_PNGS := $(patsubst build/layout/%.gds,doc/%_layout.png,$(LAYOUTS))
+
+layout: $(LAYOUTS)
+
+# pictures for the README, from the built GDS
+layout-png: $(LAYOUT_PNGS)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# the core reads both leaves' GDS
+build/layout/laiqor_mdac.gds: build/layout/laiqor_ota.gds build/layout/laiqor_mdac_array.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -46,3 +68,17 @@ CORNERS := tt ss_cold ff_hot
 blocks: all
 	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 	    signoff sim signoff/laiqor.toml $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+# outside CI: the crossed corners, each block's shortest bench once, and the staircase at the two
+# crossings of passives against transistors. Benches run side by side, the corners of one bench in
+# turn, because a bench's run folder is shared by its corners. The summary is
+# build/crossings/summary.txt.
+CROSS_JOBS ?= 4
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	printf '%s\n' startup ota_gain loop settle psrr comparator clocks phase_driver switch staircase \
+	    | xargs -P $(CROSS_JOBS) -n 1 sh scripts/crossings.sh
+	cat build/crossings/*.summary > build/crossings/summary.txt
+	cat build/crossings/summary.txt

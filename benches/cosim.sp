@@ -25,7 +25,7 @@ vlow low_source 0 pulse(0 {dvdd} {2.25*period} 1n 1n {period-1n} {3*period})
 rlow low_source dlo 1k
 
 xdigital dvdd 0 clk rst_n dhi dlo
-+ role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4 ota_rst cmp_sel
++ role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4 ota_rst cmp_sel rst
 + laiqor_digital input_delay=50p output_delay=50p edge=300p
 
 * phase-driver latch inputs
@@ -41,13 +41,14 @@ cload_b3 role_b3 0 10f
 cload_b4 role_b4 0 10f
 cload_ota_rst ota_rst 0 10f
 cload_cmp_sel cmp_sel 0 10f
+cload_rst rst 0 10f
 
 .save v(dvdd) v(role_a0) v(role_a1) v(role_a2) v(role_a3) v(role_a4)
-+ v(role_b0) v(role_b1) v(role_b2) v(role_b3) v(role_b4) v(ota_rst) v(cmp_sel) v(xdigital.valid)
++ v(role_b0) v(role_b1) v(role_b2) v(role_b3) v(role_b4) v(ota_rst) v(cmp_sel) v(rst) v(xdigital.valid)
 
 .control
 set num_threads=1
-tran 0.2n 9.4u
+tran 0.2n 10.1u
 linearize
 
 * schedule by period (P0 to P11)
@@ -71,12 +72,13 @@ let errors = 0
 let valid_count = 0
 let samples = 0
 
-* The reset leaves the sequencer in P10, so the rising edge at 2.5 periods starts P11.
+* Reset is released through the synchroniser at the rising edge at 3.5 periods, in P10, so the
+* rising edge at 4.5 periods starts P11.
 let n = 1
 while n < 25
   let p = n - 1 - 12 * floor((n - 1) / 12)
   let q = p + 1 - 12 * floor((p + 1) / 12)
-  let start = (2.5 + n) * period
+  let start = (4.5 + n) * period
   let amplify_index = floor((start + 0.25 * period) / step + 0.5)
   let idle_index = floor((start + 0.75 * period) / step + 0.5)
 
@@ -106,8 +108,10 @@ while n < 25
   let errors = errors + abs((v(role_b4)[idle_index] gt threshold) - expected_b4[q])
   let errors = errors + abs((v(cmp_sel)[idle_index] gt threshold) - expected_cmp[q])
 
+  let errors = errors + (v(rst)[amplify_index] gt threshold) + (v(rst)[idle_index] gt threshold)
+
   let valid_count = valid_count + (v(xdigital.valid)[amplify_index] gt threshold)
-  let samples = samples + 24
+  let samples = samples + 26
   let n = n + 1
 end
 

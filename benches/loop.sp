@@ -34,7 +34,16 @@ xarray avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
 + gate_on gate_off gate_off gate_on gate_on gate_off gate_on gate_off
 + gate_off gate_on gate_off gate_on gate_off gate_on gate_off gate_on
 + gate_off gate_on laiqor_mdac_array
-xota avdd 0 sump sumn driven_p driven_n vcm ibias gate_on gate_off sense control laiqor_ota
+xota avdd 0 sump sumn driven_p driven_n vcm ibias gate_on gate_off sense control gate_off laiqor_ota
+
+* Straps between the OTA and the array, as laiqor_mdac's extraction gives them beyond its two leaves.
+* The loop is broken between the leaves, so the flattened core can't be used here.
+cstrap_sum sump sumn 0.40f
+cstrap_sump sump 0 0.55f
+cstrap_sumn sumn 0 0.38f
+cstrap_vcmi sump vcmi 0.10f
+cstrap_outp outp 0 0.10f
+cstrap_outn outn 0 0.08f
 
 * differential probe between the OTA outputs (driven) and the array (outp, outn)
 vprobe_p outp driven_p dc 0 ac 0.5
@@ -61,6 +70,9 @@ lservo servo control 1e6
 
 .control
 set num_threads=1
+* A first Newton solve from the nodesets can land the extracted bias in a false state with ibias
+* above the supply; going straight to gmin stepping finds the working one, which is checked below.
+option noopiter
 op
 let out_cm = (v(outp) + v(outn))/2
 let sum_cm = (v(sump) + v(sumn))/2

@@ -4,7 +4,7 @@ OTA gain over output swing, tail headroom and supply current
 vsupply avdd 0 {vdd}
 vmeasure avdd avdd_ota 0
 xbias avdd 0 ibias spare_sink spare_source_zero spare_source_one vcmi laiqor_bias
-xota avdd_ota 0 inp inn outp outn vcm ibias ph1 0 cmfb_sense cmfb_ctrl laiqor_ota
+xota avdd_ota 0 inp inn outp outn vcm ibias ph1 0 cmfb_sense cmfb_ctrl 0 laiqor_ota
 vcm vcm 0 0.9
 vph1 ph1 0 {vdd}
 cload_p outp 0 1.3p

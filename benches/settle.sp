@@ -161,23 +161,20 @@ xmdac avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
 + a_dacp a_dacp_b a_dacz a_dacz_b a_dacm a_dacm_b a_rst a_rst_b
 + b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b
 + b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b
-+ otarst otarst_b ibias ota_ph1 ota_ph2 laiqor_mdac
++ otarst otarst_b ibias ota_ph1 ota_ph2 rst laiqor_mdac
 
 * sub-ADC comparator inputs as load
 cload_p outp 0 20f
 cload_n outn 0 20f
 
-* the common-mode network holds its level by charge, which the dc solution cannot know: start
-* the outputs at vcm and cmfb_ctrl at the bias level it will be refreshed to
-.param cmfb_start=0.7
-.ic v(outp)=0.9 v(outn)=0.9 v(xmdac.cmfb)={cmfb_start}
+* converter reset from the operating point until the first amplify half: outputs held at vcm and
+* the common-mode control node at its refresh level
+vrst rst_source 0 pwl(0 {vdd} 160.00n {vdd} 160.50n 0)
+rrst rst_source rst_in 200
+xdrive_rst rst_in 0 0 avdd avdd rst sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-op
-let start = v(ibias)
-alterparam cmfb_start = $&start
-reset
 save outp outn sump sumn xmdac.cmfb vcmi
 tran 0.1n 1830.3n
 let residue = v(outp) - v(outn)

@@ -19,14 +19,6 @@ laiqor staircase, whole converter with the sequencer in co-simulation
 .param level7=0.5
 .param level8=0.76
 
-* The common-mode control node of the OTA is held only by capacitors, so the DC solution leaves it
-* anywhere, and from 80 mV off the refresh needs about 12 us to bring it back at ss_cold. Start it
-* at the bias diode voltage of the corner (0.41, 0.67 and 0.955 V at ss_cold, tt and ff_hot), which
-* is where the refresh holds it. The co-simulated sequencer can't be restarted, so an operating
-* point and a reset can't find it here.
-.param cmfb_start={vdd < 1.7 ? 0.41 : vdd < 1.9 ? 0.671 : 0.955}
-.ic v(xanalog.outp)=0.9 v(xanalog.outn)=0.9 v(xanalog.xmdac.cmfb)={cmfb_start}
-
 * sequencer bridge delay, made small for the ff_hot race check
 .param bridge_delay=100p
 
@@ -47,10 +39,12 @@ vcm_src vcm_pad 0 0.9
 rcm vcm_pad vcm_bond 10
 lcm vcm_bond vcm 2n
 
-* 3 MHz clock and reset, 1 ns edges through 50 ohm
+* 3 MHz clock and reset, 1 ns edges through 50 ohm. The synchroniser releases the analog reset at the
+* second rising edge after rst_n, in P10, so the first sample falls at the end of the following P0.
+.param reset_release=0.4333u
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 1.1u 0 1.101u {dvdd})
+vrst rst_src 0 pwl(0 0 {reset_release} 0 {reset_release+1n} {dvdd})
 rrst rst_src rst_n 50
 
 * staircase, each level held for one conversion around its sampling instant, 1 kohm a side
@@ -70,19 +64,36 @@ rsrc_n vinn_src vinn 1k
 * supply power in mW, as a node voltage for the average
 bpower supply_power 0 v='-(i(vavdd)*v(avdd_pad)+i(vdvdd)*v(dvdd_pad))*1e3'
 
-xanalog avdd 0 dvdd 0 vinp vinn vrefp vrefn vcm clk
+xanalog avdd 0 dvdd 0 vinp vinn vrefp vrefn vcm clk rst
 + role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4
 + ota_rst cmp_sel dhi dlo laiqor_analog
 xdigital dvdd 0 clk rst_n dhi dlo
 + role_a0 role_a1 role_a2 role_a3 role_a4 role_b0 role_b1 role_b2 role_b3 role_b4
-+ ota_rst cmp_sel laiqor_digital input_delay={bridge_delay} output_delay={bridge_delay}
++ ota_rst cmp_sel rst laiqor_digital input_delay={bridge_delay} output_delay={bridge_delay}
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1, which triples the time points. Leave it there: with 7, single
-* steps of about 1 ns across the logic edges settled latches in their wrong state at ss_cold.
-save vinp vinn supply_power
+* XSPICE devices cut trtol to 1. A trtol of 3 takes about a third fewer time points and gives the
+* same codes at every corner and mismatch sample. With 7, single steps of about 1 ns across the logic
+* edges settled latches in their wrong state at ss_cold.
+set xtrtol=3
+save vinp vinn supply_power avdd dvdd rst_n xdigital.valid
 tran 2n 34u 0 5n
 meas tran power_mw avg v(supply_power) from=2u to=33u
+
+* supply bounce after the first conversion, and the time from reset release to the first code
+meas tran avdd_swing pp v(avdd) from=6u to=34u
+meas tran dvdd_swing pp v(dvdd) from=6u to=34u
+let avdd_bounce_mv = avdd_swing*1000
+let dvdd_bounce_mv = dvdd_swing*1000
+echo "avdd_bounce_mv = $&avdd_bounce_mv"
+echo "dvdd_bounce_mv = $&dvdd_bounce_mv"
+meas tran reset_released when v(rst_n)=0.8 rise=1
+meas tran first_valid when v(xdigital.valid)=0.8 rise=1
+let reset_to_code_us = (first_valid - reset_released)*1e6
+echo "reset_to_code_us = $&reset_to_code_us"
+let time_points = length(time)
+echo "time_points = $&time_points"
+rusage all
 .endc
 .end

@@ -5,7 +5,7 @@ Bias start-up from all nodes at zero, supply ramps of 100 ns and 100 us
 vsupply avdd 0 pwl(0 0 {ramp} {vdd})
 xbias avdd 0 ibias_meter ibn1 ibp0 ibp1 vcmi laiqor_bias
 vmeter ibias ibias_meter 0
-xota avdd 0 vcmi vcmi outp outn vcm ibias avdd 0 cmfb cmfb laiqor_ota
+xota avdd 0 vcmi vcmi outp outn vcm ibias avdd 0 cmfb cmfb 0 laiqor_ota
 vcm vcm 0 0.9
 
 * the other outputs into the diodes of their consumers

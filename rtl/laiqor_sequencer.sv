@@ -9,6 +9,7 @@ module laiqor_sequencer (
     output logic [4:0] role_b,
     output logic       ota_rst,
     output logic       cmp_sel,
+    output logic       rst,
     output logic [9:0] code,
     output logic       valid
 );
@@ -33,6 +34,20 @@ module laiqor_sequencer (
     logic [4:2] amplify_role_b;
     logic signed [11:0] raw_sum;
     logic primed;
+
+    // reset synchroniser: asserts at once, releases on the second rising edge
+    logic [1:0] reset_sync;
+    logic reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+    assign rst = !reset_n;
 
     assign next_period = (period == LAST_PERIOD) ? 4'd0 : period + 4'd1;
 
@@ -67,8 +82,8 @@ module laiqor_sequencer (
     endfunction
 
     // period counter
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
             period <= 4'(FLUSH_PERIOD);
         else
             period <= next_period;
@@ -76,8 +91,8 @@ module laiqor_sequencer (
 
     // The idle bits are launched on the rising edge because the analog passes them through
     // latches that are transparent in ph1, so they must be settled before ph2 begins.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             idle_role_a <= idle_a(4'(FLUSH_PERIOD));
             idle_role_b <= idle_b(4'(FLUSH_PERIOD));
             ota_rst <= 1'b1;
@@ -89,8 +104,8 @@ module laiqor_sequencer (
     end
 
     // amplify bits for the next period, through ph2-transparent latches
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             amplify_role_a <= 3'b000;
             amplify_role_b <= 3'b000;
             cmp_sel <= 1'b0;
@@ -105,8 +120,8 @@ module laiqor_sequencer (
     assign role_b = {amplify_role_b, idle_role_b};
 
     // decision capture and redundancy correction
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             raw_sum <= '0;
             primed <= 1'b0;
         end else if (period <= 9) begin
@@ -124,8 +139,8 @@ module laiqor_sequencer (
     assign offset_sum = {raw_sum[11], raw_sum} + 13'sd1024;
     assign halved = offset_sum >>> 1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             code <= '0;
             valid <= 1'b0;
         end else begin

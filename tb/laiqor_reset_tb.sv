@@ -15,6 +15,7 @@ module laiqor_reset_tb;
     logic [4:0] role_b;
     logic ota_rst;
     logic cmp_sel;
+    logic rst;
     logic [9:0] code;
     logic valid;
 
@@ -25,7 +26,7 @@ module laiqor_reset_tb;
     laiqor_sequencer dut (
         .clk(clk), .rst_n(rst_n), .dhi(dhi), .dlo(dlo),
         .role_a(role_a), .role_b(role_b), .ota_rst(ota_rst), .cmp_sel(cmp_sel),
-        .code(code), .valid(valid)
+        .rst(rst), .code(code), .valid(valid)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -41,9 +42,9 @@ module laiqor_reset_tb;
     end
 
     task automatic sample();
-        logic [22:0] outputs = {role_a, role_b, ota_rst, cmp_sel, code, valid};
+        logic [23:0] outputs = {role_a, role_b, ota_rst, cmp_sel, rst, code, valid};
         samples++;
-        for (int i = 0; i < 23; i++)
+        for (int i = 0; i < 24; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
                 unknown++;
                 if (unknown <= 10)

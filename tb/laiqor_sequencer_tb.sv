@@ -22,13 +22,14 @@ module laiqor_sequencer_tb;
     logic [4:0] role_b;
     logic ota_rst;
     logic cmp_sel;
+    logic rst;
     logic [9:0] code;
     logic valid;
 
     laiqor_sequencer dut (
         .clk(clk), .rst_n(rst_n), .dhi(dhi), .dlo(dlo),
         .role_a(role_a), .role_b(role_b), .ota_rst(ota_rst), .cmp_sel(cmp_sel),
-        .code(code), .valid(valid)
+        .rst(rst), .code(code), .valid(valid)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -264,7 +265,7 @@ module laiqor_sequencer_tb;
     // end of the idle half and start of the amplify half
     always @(posedge clk) begin
         last_rise = $realtime;
-        if (rst_n) begin
+        if (!rst) begin
             if (latched_a[0])
                 good_a = 0;
             if (latched_a[1]) begin
@@ -322,7 +323,7 @@ module laiqor_sequencer_tb;
     // end of the amplify half
     always @(negedge clk) begin
         last_fall = $realtime;
-        if (rst_n) begin
+        if (!rst) begin
             real level;
             int dac;
 
@@ -419,23 +420,47 @@ module laiqor_sequencer_tb;
 
     // launch edges
     always @(role_a[1:0] or role_b[1:0] or ota_rst) begin
-        if (rst_n && !($realtime == last_rise && clk === 1'b1)) begin
+        if (!rst && !($realtime == last_rise && clk === 1'b1)) begin
             schedule_failures++;
             report("idle bits changed away from a rising edge");
         end
     end
 
     always @(role_a[4:2] or role_b[4:2] or cmp_sel) begin
-        if (rst_n && !($realtime == last_fall && clk === 1'b0)) begin
+        if (!rst && !($realtime == last_fall && clk === 1'b0)) begin
             schedule_failures++;
             report("amplify bits changed away from a falling edge");
         end
     end
 
     always @(code or valid) begin
-        if (rst_n && !($realtime == last_rise && clk === 1'b1)) begin
+        if (!rst && !($realtime == last_rise && clk === 1'b1)) begin
             schedule_failures++;
             report("code or valid changed away from a rising edge");
+        end
+    end
+
+    // the analog reset follows rst_n through the two-stage synchroniser
+    int release_edges = -1;
+
+    always @(posedge clk) begin
+        if (rst_n && release_edges >= 0 && rst === 1'b1)
+            release_edges++;
+        if (!rst_n)
+            release_edges = 0;
+    end
+
+    always @(negedge rst) begin
+        if (release_edges != 2) begin
+            schedule_failures++;
+            report($sformatf("rst released %0d rising edges after rst_n", release_edges));
+        end
+    end
+
+    always @(rst) begin
+        if (rst_n && !($realtime == last_rise && clk === 1'b1)) begin
+            schedule_failures++;
+            report("rst changed away from a rising edge");
         end
     end
 

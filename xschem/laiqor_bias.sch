@@ -336,11 +336,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=Cvbn model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 1000 570 2 0 {name=l75 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1000 630 2 0 {name=l76 sig_type=std_logic lab=avss}
 T {10 x 10 um: filters vbn against supply and substrate steps} 980 645 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1800 600 0 0 {name=Cwirevbp
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1800 570 2 0 {name=l77 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1800 630 2 0 {name=l78 sig_type=std_logic lab=avss}
-T {wire-load estimate, mirror gate line} 1780 645 0 0 0.25 0.25 {}

@@ -16,6 +16,7 @@ C {devices/ipin.sym} -200 -280 0 0 {name=p9 lab=ph1}
 C {devices/ipin.sym} -200 -240 0 0 {name=p10 lab=ph2}
 C {devices/opin.sym} -200 -200 0 0 {name=p11 lab=cmfb_sense}
 C {devices/ipin.sym} -200 -160 0 0 {name=p12 lab=cmfb_ctrl}
+C {devices/ipin.sym} -200 -120 0 0 {name=p13 lab=rst}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=Mbias
 W=16
 L=1
@@ -672,43 +673,193 @@ C {devices/lab_pin.sym} 180 1800 0 0 {name=l146 sig_type=std_logic lab=ph2}
 C {devices/lab_pin.sym} 220 1830 2 0 {name=l147 sig_type=std_logic lab=ph2_b}
 C {devices/lab_pin.sym} 220 1800 2 0 {name=l148 sig_type=std_logic lab=avdd}
 T {W/L 0.84/0.15: local complement for the transmission gates} 180 1845 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1000 1800 0 0 {name=Cwiren
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1000 1770 2 0 {name=l149 sig_type=std_logic lab=firstn}
-C {devices/lab_pin.sym} 1000 1830 2 0 {name=l150 sig_type=std_logic lab=avss}
-T {wire-load estimate, first-stage output} 980 1845 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1800 1800 0 0 {name=Cwirep
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1800 1770 2 0 {name=l151 sig_type=std_logic lab=firstp}
-C {devices/lab_pin.sym} 1800 1830 2 0 {name=l152 sig_type=std_logic lab=avss}
-T {wire-load estimate, first-stage output} 1780 1845 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2600 1800 0 0 {name=Cwireoutn
-m=1
-value=10f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 2600 1770 2 0 {name=l153 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2600 1830 2 0 {name=l154 sig_type=std_logic lab=avss}
-T {wire-load estimate, output routing} 2580 1845 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 2040 0 0 {name=Cwireoutp
-m=1
-value=10f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 200 2010 2 0 {name=l155 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 200 2070 2 0 {name=l156 sig_type=std_logic lab=avss}
-T {wire-load estimate, output routing} 180 2085 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1000 2040 0 0 {name=Cwiretail
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1000 2010 2 0 {name=l157 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1000 2070 2 0 {name=l158 sig_type=std_logic lab=avss}
-T {wire-load estimate, common source} 980 2085 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2280 0 0 {name=Mholdoutp_nmos
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2250 2 0 {name=l300 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 180 2280 0 0 {name=l301 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 220 2310 2 0 {name=l302 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 220 2280 2 0 {name=l303 sig_type=std_logic lab=avss}
+T {W/L 2/0.15: lvt, holds outp at vcm in reset against the 80 uA output load} 180 2325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2280 0 0 {name=Mholdoutp_pmos
+W=8
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 2250 2 0 {name=l304 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 980 2280 0 0 {name=l305 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 1020 2310 2 0 {name=l306 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1020 2280 2 0 {name=l307 sig_type=std_logic lab=avdd}
+T {W/L 8/0.35: lvt, sinks the 80 uA where the nmos has no overdrive at 1.62 V} 980 2325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 2280 0 0 {name=Mholdoutn_nmos
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 2250 2 0 {name=l308 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1780 2280 0 0 {name=l309 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1820 2310 2 0 {name=l310 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1820 2280 2 0 {name=l311 sig_type=std_logic lab=avss}
+T {W/L 2/0.15: matched to Mholdoutp_nmos} 1780 2325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 2280 0 0 {name=Mholdoutn_pmos
+W=8
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 2250 2 0 {name=l312 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2580 2280 0 0 {name=l313 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 2620 2310 2 0 {name=l314 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2620 2280 2 0 {name=l315 sig_type=std_logic lab=avdd}
+T {W/L 8/0.35: matched to Mholdoutp_pmos} 2580 2325 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2520 0 0 {name=Mholdcmfb_nmos
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2490 2 0 {name=l316 sig_type=std_logic lab=cmfb_sense}
+C {devices/lab_pin.sym} 180 2520 0 0 {name=l317 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 220 2550 2 0 {name=l318 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 220 2520 2 0 {name=l319 sig_type=std_logic lab=avss}
+T {W/L 0.42/0.15: lvt, sets the control node to its refresh level in reset} 180 2565 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2520 0 0 {name=Mholdcmfb_pmos
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 2490 2 0 {name=l320 sig_type=std_logic lab=cmfb_sense}
+C {devices/lab_pin.sym} 980 2520 0 0 {name=l321 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 1020 2550 2 0 {name=l322 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1020 2520 2 0 {name=l323 sig_type=std_logic lab=avdd}
+T {W/L 0.84/0.35: lvt, passes the refresh level near the upper rail} 980 2565 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2520 0 0 {name=Minvertrst_nmos
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 2490 2 0 {name=l324 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 1780 2520 0 0 {name=l325 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1820 2550 2 0 {name=l326 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1820 2520 2 0 {name=l327 sig_type=std_logic lab=avss}
+T {W/L 0.42/0.15: local complement of rst} 1780 2565 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 2520 0 0 {name=Minvertrst_pmos
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 2490 2 0 {name=l328 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 2580 2520 0 0 {name=l329 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2620 2550 2 0 {name=l330 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 2620 2520 2 0 {name=l331 sig_type=std_logic lab=avdd}
+T {W/L 0.84/0.15: local complement of rst} 2580 2565 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2760 0 0 {name=Mreleasen
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2730 2 0 {name=l340 sig_type=std_logic lab=firstn}
+C {devices/lab_pin.sym} 180 2760 0 0 {name=l341 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 220 2790 2 0 {name=l342 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 220 2760 2 0 {name=l343 sig_type=std_logic lab=avss}
+T {W/L 0.42/0.15: turns the output device off in reset, so the hold meets only the load current} 180 2805 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2760 0 0 {name=Mreleasep
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 2730 2 0 {name=l344 sig_type=std_logic lab=firstp}
+C {devices/lab_pin.sym} 980 2760 0 0 {name=l345 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1020 2790 2 0 {name=l346 sig_type=std_logic lab=avss}
+C {devices/lab_pin.sym} 1020 2760 2 0 {name=l347 sig_type=std_logic lab=avss}
+T {W/L 0.42/0.15: matched to Mreleasen} 980 2805 0 0 0.25 0.25 {}
