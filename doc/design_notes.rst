@@ -47,8 +47,9 @@ Operating point of a switched-capacitor circuit
    The DC solution failed or left ``cmfb_ctrl`` and the summing nodes where leakage put them, and the
    transients started with the outputs near 0 V. The AC benches hold these nodes through 1 MH
    inductors from bench sources, which stay out of the loops, print the operating point and void the
-   run when it is not the working state. Transient benches set ``.ic`` on the outputs and on
-   ``cmfb_ctrl`` from the bias's own diode voltage, found by a first operating point.
+   run when it is not the working state. The transient benches first set ``.ic`` on the outputs and
+   on ``cmfb_ctrl``. They now start from the operating point with the converter's reset asserted
+   (see Reset below).
 
 Benches and logic
 -----------------
@@ -103,12 +104,64 @@ Time reversal in the co-simulation
    Icarus shim reports each one as an error when the Verilog tick is 1 ps. The sequencer and its
    wrapper now use a 1 ns tick, which the rejected points never reach back across.
 
+Reset
+-----
+
+Outputs not held in reset
+   The first reset held outp and outn at vcm through 4/0.15 and 16/0.35 switches and ``cmfb_ctrl``
+   at ibias. With the control node forced, the first stage has no common-mode feedback and its
+   outputs went to the upper rail, so the output devices sank far more than the 80 uA load and pulled
+   both outputs to about 0.16 V through the whole reset. The sense capacitors stored that level, and
+   after release the output common mode read 0.80 V at 985 ns (``settle`` at tt, schematic) and the
+   supply rejection fell from 68.4 to 60.9 dB. Smaller hold switches (1/0.15 and 4/0.35) made it worse
+   (0.68 V and 44.0 dB). Two 0.42/0.15 devices now pull the first-stage outputs to avss in reset, so
+   the output devices are off and the hold switches (2/0.15 and 8/0.35) meet only the load current.
+   The common mode then reads 0.916 V and the rejection 70.3 dB at tt, 62.8 dB at ss_cold.
+
+Layout
+------
+
+False operating point in the loop bench
+   With the kit's gate-drive buffers extracted from their layout, the loop bench's first Newton
+   solve from its nodesets settled with ibias at 2.04 V, above the 1.8 V supply, and the outputs at
+   1.15 V. The bench's own check voided the run as it should. ``option noopiter`` sends the solve
+   straight to gmin stepping, which finds the working state at every corner.
+
 Staircase CPU time
-   The staircase takes about 25 CPU-minutes at tt against a budget of 4. Four fifths of its time
-   points fall in the 8 ns after each clock edge, where the clock generator, both phase drivers,
-   the comparators and the bridges switch in turn. XSPICE devices cut ngspice's trtol to 1, and
-   setting it back to 7 (``set xtrtol=7``) cut the time points by half, but steps of about 1 ns
-   across the logic edges then settled latches in their wrong state (see the role latch above, and
-   a second wrong code at ss_cold after the keepers were gone). A relative tolerance of 3e-3 gave
-   wrong codes too (177 for -0.76 V), and so did a trtol of 15. Both stay at their defaults, and
-   fewer logic stages switching after each edge is the way to a shorter run.
+------------------
+
+The staircase took about 24 CPU-minutes at ss_cold against a budget of 4. Four fifths of its time
+points fall in the 10 ns after each clock edge, where the clock generator, both phase drivers, the
+comparators and the bridges switch in turn. Each attempt below was measured on the first 8 us of
+the run (reset and the first conversion, 24 periods), from ngspice's ``rusage``, with two or three
+runs at once.
+
+Supply ringing
+   Without on-chip decoupling avdd rang by 160 mV at every clock edge, and the first converter's
+   run took 38,476 time points over its first 10 us at tt. With 100 pF of MOS capacitance on avdd and
+   20 pF on dvdd the first 8 us take 12,450 points, and the whole run at tt 54,096 (schematic leaves,
+   trtol of 1), with a bounce of 7.5 mV on avdd and 1.3 mV on dvdd after the first conversion.
+
+trtol of 3
+   XSPICE devices cut ngspice's trtol to 1. With a trtol of 7 (``set xtrtol=7``), steps of about
+   1 ns across the logic edges settled latches in their wrong state at ss_cold, and a relative
+   tolerance of 3e-3 or a trtol of 15 gave wrong codes too. With the decoupling, a trtol of 3 took
+   the first 8 us from 12,450 to 8,124 time points and 133 to 106 CPU-seconds at tt, and from 12,393
+   to 7,848 points and 184 to 133 CPU-seconds at ss_cold. The codes it gives are compared with a
+   trtol of 1 in the README (Bench CPU time).
+
+Two driver stages fewer
+   Each gate driver of the phase driver went from a gate and three tapered inverters to a gate and
+   one output inverter, whose complement is taken from the output, so a phase driver has 164
+   transistors instead of 204. At ss_cold the first 8 us took 7,710 time points and 132
+   CPU-seconds, against 7,848 and 133. Device evaluation per Newton iteration did not fall with the
+   device count, so the gain is within the scatter of a shared machine.
+
+Device bypass
+   ``option bypass=1`` made the run slower. It was stopped after 5 CPU-minutes on a window that
+   takes about 2 without it.
+
+Still over budget
+   The staircase remains over its 4 CPU-minute budget after these three attempts (figures in the
+   README, Bench CPU time) and stays listed in ``signoff/pending``. What remains is the evaluation
+   of about 730 BSIM4 devices in about 45,000 Newton iterations per 8 us at ss_cold.

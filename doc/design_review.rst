@@ -69,7 +69,9 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
      - serious
      - Extracted rows sit in a configuration of kind models, which runs no DRC or LVS.
      - Drawn leaves get layout keys and a configuration of kind analog each.
-     - Analog configurations of the drawn blocks (the layout is not drawn yet).
+     - ``signoff/laiqor_mdac.toml`` (``residue_settling`` on the drawn core) and
+       ``signoff/laiqor_bias.toml`` (``bias_startup``), each with DRC, LVS and the extracted
+       simulation.
    * - R9
      - serious
      - Compensation terms added after saturation let a code wrap from 1023 to about 1.
@@ -115,3 +117,102 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
      - The ``psrr`` bench includes ``laiqor_bias`` and gate drive from avdd, holds a near-full-scale
        residue, and a row of the project's own runs it over mismatch samples.
      - ``supply_rejection`` and ``supply_rejection_mismatch`` rows.
+
+Review of the first converter
+-----------------------------
+
+The first converter was read as a design review reads it, from its netlists, benches, pending list
+and a whole CI run in a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - The leaf schematics and the long benches were written by Python generators, and a test failed
+       when a schematic was edited by hand.
+     - The schematics and decks are the sources. The generators, their make target and the test that
+       guarded them are gone.
+     - The tree itself.
+   * - C2
+     - serious
+     - The OTA's common-mode control node is held only by capacitors, and the staircase started it
+       from a value chosen by the corner's supply. From 80 mV off it needs about 12 us to recover.
+     - The macro has a reset input ``rst`` of its own (see L3), and every transient bench starts
+       from its operating point with reset asserted, with no ``.ic``.
+     - ``staircase`` at every corner and at the two passive crossings, whose first level is the
+       first conversion after reset; it prints ``reset_to_code_us``.
+   * - C3
+     - serious
+     - A staircase took about 24 CPU-minutes and ran 11 times, so CI used most of its time limit.
+     - Supply decoupling, a trtol of 3 for the XSPICE run, two fewer driver stages in each phase
+       driver gate, all measured in time points (see L5).
+     - README, Bench CPU time; the design notes, Staircase CPU time.
+   * - C4
+     - serious
+     - avdd and dvdd had no on-chip decoupling and rang by 160 mV and 52 mV at each clock edge.
+     - 100 pF of MOS capacitance on avdd and 20 pF on dvdd in ``laiqor_analog``, damped by the
+       package's 10 Ohm.
+     - ``staircase`` prints ``avdd_bounce_mv``, ``dvdd_bounce_mv`` and ``time_points``.
+   * - C5
+     - minor
+     - The role and select latches have no keeper, so a stopped or slow clock loses the role state.
+     - The lowest clock frequency is stated, and reset restores the state after a stopped clock.
+     - ``latch_hold`` bench (outside CI), which stops the clock in either phase and disturbs every
+       latch input.
+
+Review of the later parts of the plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - A memoryless error repeats the same harmonics at every coherent frequency, so the fit can
+       pass with coefficients that are wrong where it cannot see.
+     - The model includes the sample-and-hold's dynamics, fits only reached patterns, prints its
+       rank, and scores the coefficients at -1, -3 and -12 dBFS.
+     - Model bench, not built yet (listed in ``signoff/pending``).
+   * - L2
+     - serious
+     - A coefficient load during a conversion mixes old and new terms, and ties round differently in
+       numpy and in an add-and-shift.
+     - Shadow set copied at the edge that starts P0 after a synchronised load-done; halves round up
+       in both.
+     - Logic bench and the bit-exact comparison with the model, not built yet (listed in
+       ``signoff/pending``).
+   * - L3
+     - serious
+     - Holding the CMFB node at the bias voltage in reset opens the common-mode loop and sends the
+       outputs to a rail.
+     - While ``rst`` is asserted, the OTA holds outp and outn at vcm, turns its output devices off so
+       that the hold meets only the 80 uA load, and holds the CMFB node at ibias. The role word of
+       P10, which the sequencer holds in reset, resets both sets and the summing nodes.
+     - ``staircase`` first code after reset at every corner; ``settle`` and ``psrr`` start from
+       reset.
+   * - L4
+     - serious
+     - Supply rejection judged on leaves joined in SPICE misses the straps between OTA and array.
+     - ``signoff/laiqor.toml`` lists the whole drawn core for the staircase, settle and psrr benches;
+       the loop bench joins the drawn leaves and adds the straps' extracted capacitance.
+     - ``supply_rejection`` and ``supply_rejection_mismatch`` rows on the flattened core.
+   * - L5
+     - serious
+     - Eleven staircases at 24 CPU-minutes take 132 minutes on two cores before anything else.
+     - All of CI within 120 CPU-minutes counted from measured times; the staircase within 4
+       CPU-minutes at its slowest corner.
+     - README, Bench CPU time. The 4 CPU-minute line is not met (listed in ``signoff/pending``).
+
