@@ -29,7 +29,9 @@ vdrive_n drive_n 0 dc 0 ac 0.5 180
 
 * the switched-capacitor network holds cmfb_ctrl at ibias + (output common mode - vcm) by charge,
 * which a dc solution cannot see: this source stands for it at dc only
-bservo servo 0 v = v(ibias) + (v(outp) + v(outn))/2 - v(vcm)
+* The servo is clamped 0.3 V below the supply. Unclamped, it and the junctions of the off reset
+* switch between cmfb_sense and ibias form a loop with a false DC solution, ibias above the supply.
+bservo servo 0 v = min(v(ibias) + (v(outp) + v(outn))/2 - v(vcm), v(avdd) - 0.3)
 lservo servo cmfb_ctrl 1e6
 vjoin cmfb_sense cmfb_ctrl 0
 

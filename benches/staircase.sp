@@ -73,9 +73,9 @@ xdigital dvdd 0 clk rst_n dhi dlo
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1. A trtol of 3 takes about a third fewer time points and gives the
-* same codes at every corner and mismatch sample. With 7, single steps of about 1 ns across the logic
-* edges settled latches in their wrong state at ss_cold.
+* XSPICE devices cut trtol to 1. A trtol of 3 takes about a third fewer time points and gave the
+* same codes at tt, ss_cold and ff_hot. With 7, single steps of about 1 ns across the logic edges
+* settled latches in their wrong state at ss_cold.
 set xtrtol=3
 save vinp vinn supply_power avdd dvdd rst_n xdigital.valid
 tran 2n 34u 0 5n

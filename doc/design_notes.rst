@@ -121,11 +121,16 @@ Outputs not held in reset
 Layout
 ------
 
-False operating point in the loop bench
-   With the kit's gate-drive buffers extracted from their layout, the loop bench's first Newton
-   solve from its nodesets settled with ibias at 2.04 V, above the 1.8 V supply, and the outputs at
-   1.15 V. The bench's own check voided the run as it should. ``option noopiter`` sends the solve
-   straight to gmin stepping, which finds the working state at every corner.
+False operating points in the AC benches
+   With the drawn cells extracted, the DC solutions of the ``loop`` and ``ota_gain`` benches
+   settled in a state with ibias about 2.1 V, above the supply, and the outputs near 1.1 V. The
+   benches' own checks voided the runs as they should, but ``ota_gain`` did so at ss_cold in a whole
+   CI run. Both benches hold ``cmfb_ctrl`` with a servo source set from ibias, and the off reset
+   switch between ``cmfb_sense`` and ibias closes a loop through its junctions once the servo goes
+   above the supply. The ``ota_gain`` servo is now clamped 0.3 V below the supply, which finds the
+   working state at every locked corner. The ``loop`` bench goes straight to gmin stepping
+   (``option noopiter``), which finds it at every locked corner. At ss_cold_rc_low neither bench
+   finds it yet.
 
 Staircase CPU time
 ------------------
@@ -161,7 +166,16 @@ Device bypass
    ``option bypass=1`` made the run slower. It was stopped after 5 CPU-minutes on a window that
    takes about 2 without it.
 
+Extracted core
+   With the drawn core extracted, the whole staircase at ss_cold takes 36,185 time points and 1125
+   CPU-seconds alone, against 7,710 points and 132 CPU-seconds for its first 8 us with the
+   schematic core. Magic extracts each finger of a multi-finger device as a transistor of its own,
+   so the core has 324 transistors instead of 126, and its coupling capacitances take the circuit
+   from about 4,000 to 5,092 equations; a Newton iteration costs 4.1 ms instead of 2.1 ms. A trial
+   outside the project, Magic's flat extraction with ``ext2spice merge aggressive``, brought the core
+   back to 127 transistors. Using it needs a netlist of the project's own in the cell's
+   ``extracted`` key, which has not been done.
+
 Still over budget
    The staircase remains over its 4 CPU-minute budget after these three attempts (figures in the
-   README, Bench CPU time) and stays listed in ``signoff/pending``. What remains is the evaluation
-   of about 730 BSIM4 devices in about 45,000 Newton iterations per 8 us at ss_cold.
+   README, Bench CPU time) and stays listed in ``signoff/pending``.

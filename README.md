@@ -73,13 +73,17 @@ a reset after a stopped clock (`latch_hold` bench at ff_hot, schematic, outside 
 The drawn cells are Magic scripts under `layout/` that place the kit's device generators and draw
 their wiring; `make layout` builds their GDS under `build/layout/`, and `make layout-png` draws the
 pictures in `doc/`. Areas are from `signoff run signoff/laiqor_mdac.toml` and
-`signoff run signoff/laiqor_bias.toml` (@@LAYOUTRUN@@).
+`signoff run signoff/laiqor_bias.toml` (within `.ci/run` on 2026-12-21, both SIGNOFF PASS).
 
 | Cell | Size | Area | Matching | Picture |
 |---|---|---|---|---|
-@@LAYOUT@@
+| laiqor_ota | 80.2 x 98.9 um | 7,932 um2 | input pair D A B B A D in its own well tied to the common source, with a guard ring; loads, output devices, Miller capacitors and zero resistors mirrored about the pair | [doc/laiqor_ota_layout.png](doc/laiqor_ota_layout.png) |
+| laiqor_mdac_array | 111.0 x 126.7 um | 14,059 um2 | each set's 16 units common-centroid, with a ring of 28 dummies on avss; set B mirrors set A; top plates on metal4 and metal5, the p and n joins balanced; switches in a bank at the north edge | [doc/laiqor_mdac_array_layout.png](doc/laiqor_mdac_array_layout.png) |
+| laiqor_mdac | 116.5 x 228.2 um | 26,579 um2 | the two leaves above, strapped | [doc/laiqor_mdac_layout.png](doc/laiqor_mdac_layout.png) |
+| laiqor_bias | 104.4 x 63.4 um | 6,619 um2 | PMOS mirror units interdigitated with dummies at both ends, NMOS units likewise, degeneration resistor one body | [doc/laiqor_bias_layout.png](doc/laiqor_bias_layout.png) |
 
-The core places the OTA under the array and joins them by metal4 straps on the summing nodes and
+The drawn core takes 0.0266 mm2 against the plan's 0.02 mm2, mostly in the array's switch bank and
+the trunks that carry vcm and avdd round the array. The core places the OTA under the array and joins them by metal4 straps on the summing nodes and
 outputs and a metal3 bridge on the common-mode pair. DRC (the kit's KLayout deck and Magic's full
 rules) and LVS pass for every drawn cell in both analog configurations. The supply decoupling of
 `laiqor_analog` (100 pF of MOS capacitance on avdd and 20 pF on dvdd, about 0.0125 mm2) and the
@@ -106,7 +110,7 @@ to `signoff/laiqor.toml`). The drawn cells are extracted, the others are schemat
 | Bench | ss_hot | ss_cold_high | ff_hot_low | ff_cold | ss_cold_rc_low | ff_hot_rc_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | startup | 0.115 us | 0.052 us | 0.080 us | 0.039 us | 0.111 us | 0.046 us |  |  |
-| ota_gain | 68.8 dB | no figure (not measured) | 65.2 dB (missed) | 72.0 dB | -999.0 dB (missed) | 68.5 dB |  |  |
+| ota_gain | 68.8 dB | 73.3 dB | 65.2 dB (missed) | 72.0 dB | not measured | 68.5 dB |  |  |
 | loop | 70.8, 62.7 deg | 72.5, 65.3 deg | 65.5, 56.5 deg | 67.3, 58.7 deg | no figure (not measured) | 72.6, 65.0 deg |  |  |
 | settle | 0.0042 mV | 0.0184 mV | 0.0409 mV | 0.0109 mV | 0.0088 mV | 0.0027 mV |  |  |
 | psrr | 67.8 dB | 65.1 dB | 61.9 dB | 60.8 dB | 64.1 dB | 65.7 dB |  |  |
@@ -118,13 +122,14 @@ to `signoff/laiqor.toml`). The drawn cells are extracted, the others are schemat
 
 Loop figures are the differential and common-mode phase margins, clock figures the least and
 largest non-overlap, and the comparator's the decision time for 1 mV and the trip points. Every
-block works at every crossing. Three results miss, and each is listed in `signoff/pending`: the OTA
+block works at every crossing. Two results miss, and each is listed in `signoff/pending`: the OTA
 gain at ff_hot_low is 65.2 dB at the ends of the ±0.4 V swing a side against the 66 dB budget line,
-the `ota_gain` bench finds no DC operating point at ss_cold_high, and at ss_cold_rc_low the DC
-solution of the `ota_gain` and `loop` benches leaves the bias in a false state with ibias above the
-supply, so neither the gain nor the phase margins are measured there. The transient benches at
-ss_cold_rc_low, which start the bias from the same kind of operating point with the converter in
-reset, work, and the staircase reads within 0.70 LSB there.
+and at ss_cold_rc_low the `ota_gain` bench finds no DC operating point and the `loop` bench's
+operating point is not the working state, so neither the gain nor the phase margins are measured
+there. The transient benches at ss_cold_rc_low work, and the staircase reads within 0.70 LSB there.
+The OTA gain at ss_cold_high was first not measured either (no operating point); after the bench's
+servo was clamped below the supply (design notes, False operating points) it reads 73.3 dB, from
+`signoff sim corners/crossings.toml ota_gain --corner ss_cold_high` on 2026-12-21.
 
 ## Building and testing
 
@@ -167,7 +172,41 @@ the drawn bias).
 
 ## Bench CPU time
 
-@@CPU@@
+Measured with `/usr/bin/time` around `signoff sim signoff/laiqor.toml BENCH --corner tt --samples 0`
+on 2026-12-21, alone on the 8-core machine that runs CI (user time, including signoff's own start-up
+and its extraction of the drawn cells that the bench uses), one thread a run. The staircase is timed
+at ss_cold, its slowest corner.
+
+| Bench | CPU time | Runs in CI | Budget |
+|---|---|---|---|
+| staircase | 1125 s at ss_cold (18.7 min) | 11 (3 corners, 8 samples) | 4 min, missed |
+| settle | 137 s | 6 (3 corners in each of two configurations) | 1 min, missed |
+| psrr | 122 s | 11 (3 corners, 8 samples) | 1 min, missed |
+| startup | 43 s | 9 (two configurations and the planted start-up fault) | 1 min |
+| comparator | 34 s | 3 | 1 min |
+| clocks | 28 s | 3 | 1 min |
+| phase_driver | 25 s | 3 | 1 min |
+| loop | 15 s | 3 | 1 min |
+| ota_gain | 4.7 s | 3 | 1 min |
+| logic | 2.2 s | 2 (with the planted logic fault) | 1 min |
+| cosim | 28 s | none | 1 min |
+| latch_hold | 8.3 s | none | 1 min |
+| switch | 4.6 s | none | 1 min |
+
+The staircase runs with ngspice's trtol at 3 instead of the 1 that XSPICE devices impose. On
+2026-12-21 the staircase was run both ways at tt, ss_cold and ff_hot on one copy of the tree (with
+the capacitor array before its final balancing of the p and n parasitics), through `signoff sim
+signoff/laiqor.toml staircase --corner C --samples 0`. All six runs read the same eight codes (25,
+192, 384, 493, 531, 640, 832 and 999), and a trtol of 3 took 33% fewer time points (36,324 against
+54,186 at tt) and 25% less CPU time. The mismatch samples were run with a trtol of 3 only.
+
+Counted over every corner, sample and fault, CI needs about 255 CPU-minutes of simulation against its
+budget of 120, and the staircases are 200 of them. The drawn core costs the most: its extraction
+gives each finger of a multi-finger device a BSIM4 instance of its own (324 transistors against 126
+in the schematics), and its coupling capacitances raise the circuit to about 5,100 equations, so a
+Newton iteration takes about twice as long as with the schematic core. The attempts to shorten the
+staircase and their figures are in the design notes (Staircase CPU time). The time of the whole
+`.ci/run` is @@CITIME@@.
 
 ## Layout of the tree
 
