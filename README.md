@@ -38,16 +38,57 @@ the specification asks for after extraction is judged on their extracted netlist
 
 ## Results
 
-Unless a row says otherwise, the run is @@CIRUN@@. Rows marked extracted come from the drawn
-core (`laiqor_mdac`, flattened with its straps), the drawn bias and the kit's gate-drive buffers, all
+Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-21, which
+ran `signoff run` on each configuration: SIGNOFF OPEN for `signoff/laiqor.toml`, with every miss
+listed in `signoff/pending`, and SIGNOFF PASS for `signoff/laiqor_mdac.toml` and
+`signoff/laiqor_bias.toml`. That clone had no shared folder beside it, so its lock check was not
+applicable; `signoff lock` passes in the work tree. Rows marked extracted come from the drawn core
+(`laiqor_mdac`, flattened with its straps), the drawn bias and the kit's gate-drive buffers, all
 extracted with their capacitance. The conversion rows run the whole converter with the core and the
 bias extracted and the clock generator, phase drivers and sub-ADC on their schematics.
 
-@@RESULTS@@
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.40 LSB | 0.40 LSB | 0.40 LSB | transistors, core and bias extracted |
+| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.70 LSB | | | transistors, core and bias extracted |
+| Supply power while converting | 2 mW (tt) | 0.50 mW | 0.29 mW | 0.97 mW | transistors, core and bias extracted |
+| Residue error 150 ns after a 0.8 V step | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
+| Residue error, drawn core alone (`laiqor_mdac.toml`) | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
+| Phase margin, gain-of-2 loop | 60 deg | 68.9 deg | 71.4 deg | 65.6 deg | extracted leaves with the straps' capacitance |
+| Loop crossover |  | 22.6 MHz | 18.3 MHz | 27.8 MHz | extracted |
+| Common-mode loop phase margin | 45 deg | 61.1 deg | 62.7 deg | 57.0 deg | extracted |
+| Bias start-up to half current, worst of both ramps | 10 us | 0.068 us | 0.113 us | 0.045 us | extracted |
+| Bias start-up, drawn bias alone (`laiqor_bias.toml`) | 10 us | 0.068 us | 0.113 us | 0.045 us | extracted |
+| Supply rejection at 1 MHz, input-referred | 50 dB | 65.7 dB | 74.8 dB | 65.7 dB | extracted |
+| Supply rejection, 8 mismatch samples at tt | 50 dB | 56.1 to 71.2 dB | | | extracted |
+| OTA DC gain, lowest over ±0.4 V a side | 66 dB | 71.4 dB | 72.1 dB | 68.4 dB | extracted |
+| OTA tail drain-source voltage |  | 0.72 V | 0.52 V | 0.84 V | extracted |
+| OTA supply current |  | 235 uA | 148 uA | 399 uA | extracted |
+| Least and largest clock non-overlap | 2 and 8 ns | 3.21, 3.32 ns | 4.82, 4.99 ns | 2.46, 2.57 ns | schematic |
+| Latch close to ph1 rise | 0.5 ns | 3.23 ns | 4.89 ns | 2.49 ns | schematic |
+| Amplify half | 150 ns | 163.4 ns | 161.8 ns | 164.1 ns | schematic |
+| Comparator decision, 1 mV overdrive | 10 ns | 1.09 ns | 1.53 ns | 0.94 ns | schematic |
+| Sub-ADC trip points | ±0.2 V within 50 mV | ±199.3 mV | ±199.5 mV | ±198.7 mV | schematic |
+| Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic |
+| Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1226, 0 | | | RTL |
+| Model SFDR, SNDR, agreement | 66 dBc, 56 dB, 1 LSB | not built | | | model |
+| Routed sequencer slack and violations | 0 | not built | | | flow |
 
 The staircase at tt reads:
 
-@@STAIRCASE@@
+| Level | Code | Error after endpoint fit |
+|---|---|---|
+| -0.760 V | 25 | 0.00 LSB |
+| -0.500 V | 192 | +0.39 LSB |
+| -0.200 V | 384 | +0.16 LSB |
+| -0.030 V | 493 | +0.22 LSB |
+| +0.030 V | 531 | -0.22 LSB |
+| +0.200 V | 640 | -0.16 LSB |
+| +0.500 V | 832 | -0.39 LSB |
+| +0.760 V | 999 | 0.00 LSB |
+
+ss_cold and ff_hot read the same eight codes. The rows of the specification that are not met or not
+built yet, and the parts still to come, are listed in `signoff/pending`.
 
 ## Reset and start-up
 
@@ -61,12 +102,16 @@ initial condition.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-@@RESET@@
+| Reset release (rst_n) to the first valid code | 4.90 us | 4.90 us | 4.90 us | transistors, core and bias extracted |
+| avdd bounce after the first conversion, peak to peak | 8.8 mV | 7.3 mV | 11.0 mV | transistors, core and bias extracted |
+| dvdd bounce after the first conversion, peak to peak | 1.8 mV | 1.3 mV | 2.6 mV | transistors, core and bias extracted |
+| Staircase time points | 36324 | 36185 | 37220 | transistors, core and bias extracted |
 
 The role and decision latches hold their state by charge for half a period. With the clock stopped
 and every latch input at the other level, the first latch is lost after 0.28 us at ff_hot
 (0.25 ms or more at tt and ss_cold), so the converter needs a clock of at least 1.77 MHz, and
-a reset after a stopped clock (`latch_hold` bench at ff_hot, schematic, outside CI).
+a reset after a stopped clock (`signoff sim signoff/laiqor.toml latch_hold --corner C` on
+2026-12-21, schematic, outside CI).
 
 ## Layout
 
@@ -82,9 +127,9 @@ pictures in `doc/`. Areas are from `signoff run signoff/laiqor_mdac.toml` and
 | laiqor_mdac | 116.5 x 228.2 um | 26,579 um2 | the two leaves above, strapped | [doc/laiqor_mdac_layout.png](doc/laiqor_mdac_layout.png) |
 | laiqor_bias | 104.4 x 63.4 um | 6,619 um2 | PMOS mirror units interdigitated with dummies at both ends, NMOS units likewise, degeneration resistor one body | [doc/laiqor_bias_layout.png](doc/laiqor_bias_layout.png) |
 
-The drawn core takes 0.0266 mm2 against the plan's 0.02 mm2, mostly in the array's switch bank and
-the trunks that carry vcm and avdd round the array. The core places the OTA under the array and joins them by metal4 straps on the summing nodes and
-outputs and a metal3 bridge on the common-mode pair. DRC (the kit's KLayout deck and Magic's full
+The drawn core takes 0.0266 mm2 against the plan's 0.02 mm2. It places the OTA under the array and
+joins them by metal4 straps on the summing nodes and outputs and a metal3 bridge on the common-mode
+pair. DRC (the kit's KLayout deck and Magic's full
 rules) and LVS pass for every drawn cell in both analog configurations. The supply decoupling of
 `laiqor_analog` (100 pF of MOS capacitance on avdd and 20 pF on dvdd, about 0.0125 mm2) and the
 reference decoupling are not drawn yet.
@@ -206,7 +251,9 @@ gives each finger of a multi-finger device a BSIM4 instance of its own (324 tran
 in the schematics), and its coupling capacitances raise the circuit to about 5,100 equations, so a
 Newton iteration takes about twice as long as with the schematic core. The attempts to shorten the
 staircase and their figures are in the design notes (Staircase CPU time). The time of the whole
-`.ci/run` is @@CITIME@@.
+`.ci/run` is 2386 s (39.8 minutes) after the installs on this 8-core machine and 268 CPU-minutes in
+all (`.ci/run` in a clean clone, 2026-12-21). That is over the 30-minute aim, and a 2-core machine
+would need about 135 minutes, over CI's limit of 120.
 
 ## Layout of the tree
 
@@ -216,7 +263,9 @@ staircase and their figures are in the design notes (Staircase CPU time). The ti
 | `spice/` | levels above the leaves (hand-written SPICE) |
 | `rtl/`, `tb/` | sequencer, co-simulation wrapper, self-checking and reset benches |
 | `benches/` | ngspice decks |
-| `scripts/` | post scripts, the logic bench runner and the schematic and deck generators |
+| `layout/` | Magic scripts of the drawn cells |
+| `corners/` | the crossed-corner configuration, outside CI |
+| `scripts/` | the staircase post script, the logic bench runner, the crossed-corner runner and the layout picture script |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, planted faults (`faults/`), project-written inputs (`cases/`) |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, layout pictures |
