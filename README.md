@@ -97,8 +97,8 @@ The sequencer synchronises its reset input `rst_n` in two flip-flops and drives 
 after `rst_n`. While `rst` is asserted the OTA holds outp and outn at vcm, turns its output devices
 off and holds its common-mode control node at the bias voltage, and the sequencer's role word (that
 of P10) resets both capacitor sets and the summing nodes in every idle half. The clock must run
-during reset. Every transient bench starts from its operating point with reset asserted and sets no
-initial condition.
+during reset. The staircase, settle and psrr benches start from their operating point with reset
+asserted and set no initial condition.
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
