@@ -144,8 +144,8 @@ and a whole CI run in a fresh clone.
      - serious
      - The OTA's common-mode control node is held only by capacitors, and the staircase started it
        from a value chosen by the corner's supply. From 80 mV off it needs about 12 us to recover.
-     - The macro has a reset input ``rst`` of its own (see L3), and every transient bench starts
-       from its operating point with reset asserted, with no ``.ic``.
+     - The macro has a reset input ``rst`` of its own (see L3), and the staircase, settle and psrr
+       benches start from their operating point with reset asserted, with no ``.ic``.
      - ``staircase`` at every corner and at the two passive crossings, whose first level is the
        first conversion after reset; it prints ``reset_to_code_us``.
    * - C3
