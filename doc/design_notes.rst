@@ -121,6 +121,15 @@ Outputs not held in reset
 Layout
 ------
 
+Supply rejection lost to the drawn array
+   With the array extracted, the ``psrr`` bench read 52.7 dB at tt and 50.1 dB on the worst
+   mismatch sample, against 63.9 dB with the array's schematic and the other cells extracted. The
+   p top plates of each set are the outer columns, so their metal5 join was longer and ran over the
+   substrate tap: 16.5 fF to avss against 13.1 fF on the n side, which turns common-mode ripple on
+   the summing nodes into a differential error. The n join was lengthened and widened and both joins
+   were moved clear of the tap (15.8 and 15.5 fF). The rejection is now 65.7 dB at tt and 56.1 dB on
+   the worst sample (README, Results).
+
 False operating points in the AC benches
    With the drawn cells extracted, the DC solutions of the ``loop`` and ``ota_gain`` benches
    settled in a state with ibias about 2.1 V, above the supply, and the outputs near 1.1 V. The
