@@ -2,9 +2,9 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout layout-png rtl test run staircase-r1 blocks
+.PHONY: all netlists layout extracted layout-png rtl test run staircase-r1 blocks
 
-all: netlists layout rtl
+all: netlists layout extracted rtl
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,19 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+
+# the drawn core, extracted flat with each device's fingers joined: signoff simulates this netlist
+# (the cell's `extracted` key) after matching it against the schematic
+EXTRACTED := build/extracted/laiqor_mdac.spice
+
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/layout/%.gds scripts/extract_flat.tcl scripts/fold_fingers.py
+	@mkdir -p $(@D)
+	@rm -f build/extracted/$*.fingers.spice
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_flat.tcl </dev/null > build/extracted/$*.log
+	@test -s build/extracted/$*.fingers.spice
+	python3 scripts/fold_fingers.py $* build/extracted/$*.fingers.spice $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

@@ -1,5 +1,5 @@
 Supply rejection of the MDAC held in amplify, 1 MHz ripple on avdd
-.option num_threads=1
+.option num_threads=1 klu
 .include $ROOT/spice/laiqor_mdac.spice
 
 .param ripple=0.01

@@ -1,5 +1,5 @@
 Residue settling of the MDAC in gain of 2 from reset
-.option num_threads=1
+.option num_threads=1 klu
 .include $ROOT/spice/laiqor_mdac.spice
 
 vsupply avdd 0 {vdd}

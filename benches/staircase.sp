@@ -78,7 +78,9 @@ set num_threads=1
 * settled latches in their wrong state at ss_cold.
 set xtrtol=3
 save vinp vinn supply_power avdd dvdd rst_n xdigital.valid
-tran 2n 34u 0 5n
+* Steps of at most 20 ns between the clock edges: against 5 ns, about 10% fewer time points and 6%
+* fewer Newton iterations, with the same eight codes at tt, ss_cold and ff_hot (2026-12-21).
+tran 2n 34u 0 20n
 meas tran power_mw avg v(supply_power) from=2u to=33u
 
 * supply bounce after the first conversion, and the time from reset release to the first code

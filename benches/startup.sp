@@ -1,5 +1,5 @@
 Bias start-up from all nodes at zero, supply ramps of 100 ns and 100 us
-.option num_threads=1
+.option num_threads=1 klu
 
 .param ramp=100n
 vsupply avdd 0 pwl(0 0 {ramp} {vdd})

@@ -176,14 +176,49 @@ Device bypass
    takes about 2 without it.
 
 Extracted core
-   With the drawn core extracted, the whole staircase at ss_cold takes 36,185 time points and 1125
-   CPU-seconds alone, against 7,710 points and 132 CPU-seconds for its first 8 us with the
-   schematic core. Magic extracts each finger of a multi-finger device as a transistor of its own,
-   so the core has 324 transistors instead of 126, and its coupling capacitances take the circuit
-   from about 4,000 to 5,092 equations; a Newton iteration costs 4.1 ms instead of 2.1 ms. A trial
-   outside the project, Magic's flat extraction with ``ext2spice merge aggressive``, brought the core
-   back to 127 transistors. Using it needs a netlist of the project's own in the cell's
-   ``extracted`` key, which has not been done.
+   With the drawn core extracted by signoff, the whole staircase at ss_cold took 36,185 time points
+   and 1125 CPU-seconds alone. Magic extracts each finger of a multi-finger device as a transistor
+   of its own, so the core has 324 transistors instead of 126, and its coupling capacitances take
+   the circuit from 4,047 to 5,092 equations.
+
+Fingers joined (2026-12-21)
+   ``make extracted`` now extracts the drawn core flat with Magic (``scripts/extract_flat.tcl``,
+   the same capacitance as signoff's own extraction, 1821 fF in 847 capacitors) and joins the
+   fingers of each device (``scripts/fold_fingers.py``), and the ``laiqor_mdac`` cell names that
+   netlist in its ``extracted`` key, which signoff matches against the schematic. The core has 127
+   transistors again and the circuit 4,107 equations. On the first 8 us at ss_cold, three runs at
+   once, a run took 254 CPU-seconds against 344 with signoff's extraction and 229 with every cell
+   on its schematic. The whole staircase alone took 1046 CPU-seconds at ss_cold (against 1125),
+   1082 at tt and 1062 at ff_hot (two runs at once), with 208,050 Newton iterations at 3.8 ms each
+   at ss_cold. The gain is smaller than the device count suggests, because the phase drivers, clock
+   generator, sub-ADC and buffers (about 610 transistors) are unchanged.
+
+   The joined device first took the fingers' total width with ``nf``, as the schematic writes it.
+   The supply rejection at tt then read 68.6 dB against 65.7 dB with one device a finger. The
+   kit's model subcircuits compute terms from the instance's ``w`` (threshold corrections, and the
+   default ``nrd`` and ``nrs``), and in the extraction that is the finger's width; which of these
+   moved the figure was not traced. A joined device is therefore written as one finger with
+   ``m`` for the count and ``mult`` for the kit's mismatch, which takes ``1/sqrt(w*l*mult)``; the
+   rejection reads 66.5 dB with it.
+
+KLU in the core benches (2026-12-21)
+   ``settle``, ``psrr`` and ``startup`` now use ngspice's KLU solver, as the staircase does. At
+   tt, with the fingers joined, settle went from 161 to 121 CPU-seconds and psrr from 135 to 94,
+   with the same figures to the last printed digit (error 0.0109 mV, rejection 68.5681 dB).
+
+Longer steps between edges (2026-12-21)
+   The staircase's largest step went from 5 to 20 ns. The three corners then took 32,681, 32,662
+   and 33,432 time points (tt, ss_cold, ff_hot) and 5 to 6% fewer Newton iterations (187,969
+   against 199,082 at tt), and read the same eight codes. Their CPU times (1167 to 1211 s, three
+   runs at once) are no guide: the same 3 us deck took 97 CPU-seconds alone at one hour and 110 at
+   another on this shared machine.
+
+Runs at once (2026-12-21)
+   Eight copies of the first 3 us of the staircase at ss_cold took 111 to 113 CPU-seconds each,
+   run together, against 97 for one alone: about 1.15 times slower, not the 2.4 times noted
+   earlier. What set the CI time was the packing: eleven staircase runs of about 18 CPU-minutes
+   each on eight cores, with one run a core, take two staircases end to end. ``.ci/run`` now gives
+   each configuration four runs a core, so that every staircase starts within the first minute.
 
 Still over budget
    The staircase remains over its 4 CPU-minute budget after these three attempts (figures in the

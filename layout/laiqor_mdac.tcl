@@ -54,8 +54,10 @@ foreach {net x y} [list sump [ota -1] 9.2 sumn [ota 1] 6.4 outp [ota 38.2] 3.6 o
     via3 $x $y
 }
 
-# cmfb sense and control joined at the pin tops
+# cmfb sense and control joined at the pin tops, labelled so that the flat extraction keeps the
+# net's schematic name (the settle bench probes it)
 rect m3 [ota -11.4] -0.4 [ota -9.2] 0
+label cmfb c m3
 
 # avss from the left trunk of the OTA to the west end of the shield line
 set xavss [ota -39.3]

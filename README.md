@@ -265,7 +265,7 @@ would need about 135 minutes, over CI's limit of 120.
 | `benches/` | ngspice decks |
 | `layout/` | Magic scripts of the drawn cells |
 | `corners/` | the crossed-corner configuration, outside CI |
-| `scripts/` | the staircase post script, the logic bench runner, the crossed-corner runner and the layout picture script |
+| `scripts/` | the staircase post script, the logic bench runner, the crossed-corner runner, the layout picture script, and the core's flat extraction with its finger-joining step |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, planted faults (`faults/`), project-written inputs (`cases/`) |
 | `doc/` | design review, design notes, layout pictures |
