@@ -73,10 +73,10 @@ xdigital dvdd 0 clk rst_n dhi dlo
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1. A trtol of 5 takes about a fifth fewer Newton iterations than 3.
-* With 7, single steps of about 1 ns across the logic edges settled latches in their wrong state at
-* ss_cold.
-set xtrtol=5
+* XSPICE devices cut trtol to 1. A trtol of 3 takes about a third fewer time points and gave the
+* same codes at tt, ss_cold and ff_hot. With 7, single steps of about 1 ns across the logic edges
+* settled latches in their wrong state at ss_cold.
+set xtrtol=3
 save vinp vinn supply_power avdd dvdd rst_n xdigital.valid
 * Steps of at most 20 ns between the clock edges: against 5 ns, about 10% fewer time points and 6%
 * fewer Newton iterations, with the same eight codes at tt, ss_cold and ff_hot (2026-12-21).
