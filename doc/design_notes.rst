@@ -213,13 +213,24 @@ Longer steps between edges (2026-12-21)
    runs at once) are no guide: the same 3 us deck took 97 CPU-seconds alone at one hour and 110 at
    another on this shared machine.
 
+trtol of 5 (2026-12-21)
+   On the first 4 us at tt a trtol of 5 took 16,136 Newton iterations against 20,725 with 3. In a
+   whole ``.ci/run`` (commit 571a56b) it read 998 instead of 999 for the top level at tt and
+   ss_cold, and 494 instead of 493 for the fourth level of the first mismatch sample, so the
+   staircase stays at 3.
+
 Runs at once (2026-12-21)
    Eight copies of the first 3 us of the staircase at ss_cold took 111 to 113 CPU-seconds each,
-   run together, against 97 for one alone: about 1.15 times slower, not the 2.4 times noted
-   earlier. What set the CI time was the packing: eleven staircase runs of about 18 CPU-minutes
-   each on eight cores, with one run a core, take two staircases end to end. ``.ci/run`` now gives
-   each configuration four runs a core, so that every staircase starts within the first minute.
+   run together, against 97 for one alone, and eleven copies 116 to 121 each: about 1.15 times
+   slower. What set the CI time was the packing: eleven staircase
+   runs of about 18 CPU-minutes each on eight cores, with one run a core, take two staircases end to
+   end. With four runs a core (commit d94a54c) every staircase started within the first minute, but
+   each took about a fifth more CPU time than alone, and ``.ci/run`` took 42.2 minutes and 311
+   CPU-minutes. ``.ci/run`` now gives each configuration five runs more than the cores.
 
 Still over budget
-   The staircase remains over its 4 CPU-minute budget after these three attempts (figures in the
-   README, Bench CPU time) and stays listed in ``signoff/pending``.
+   The staircase remains over its 4 CPU-minute budget after these attempts (figures in the README,
+   Bench CPU time), and CI over its 30-minute aim and its 120 CPU-minutes. Both stay listed in
+   ``signoff/pending``. What remains is the device count of the blocks that switch at every edge
+   (the two phase drivers are 328 of the run's 740 transistors) and the time points that their
+   edges take.

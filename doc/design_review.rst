@@ -152,7 +152,9 @@ and a whole CI run in a fresh clone.
      - serious
      - A staircase took about 24 CPU-minutes and ran 11 times, so CI used most of its time limit.
      - Supply decoupling, a trtol of 3 for the XSPICE run, two fewer driver stages in each phase
-       driver gate, all measured in time points (see L5).
+       driver gate, steps of up to 20 ns between edges, the drawn core's fingers joined in its
+       extraction, and KLU in the core benches, all measured in time points or Newton iterations
+       (see L5). A trtol of 5 moved codes and was not kept.
      - README, Bench CPU time; the design notes, Staircase CPU time.
    * - C4
      - serious
@@ -214,5 +216,6 @@ Review of the later parts of the plan
      - Eleven staircases at 24 CPU-minutes take 132 minutes on two cores before anything else.
      - All of CI within 120 CPU-minutes counted from measured times; the staircase within 4
        CPU-minutes at its slowest corner.
-     - README, Bench CPU time. The 4 CPU-minute line is not met (listed in ``signoff/pending``).
+     - README, Bench CPU time. Neither the 4 CPU-minute line nor the 120 CPU-minutes of CI is met
+       (listed in ``signoff/pending``).
 

@@ -38,19 +38,21 @@ the specification asks for after extraction is judged on their extracted netlist
 
 ## Results
 
-Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-21, which
-ran `signoff run` on each configuration: SIGNOFF OPEN for `signoff/laiqor.toml`, with every miss
+Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-21
+(commit 223f0ac), which ran `signoff run` on each configuration: SIGNOFF OPEN for
+`signoff/laiqor.toml`, with every miss
 listed in `signoff/pending`, and SIGNOFF PASS for `signoff/laiqor_mdac.toml` and
 `signoff/laiqor_bias.toml`. That clone had no shared folder beside it, so its lock check was not
 applicable; `signoff lock` passes in the work tree. Rows marked extracted come from the drawn core
-(`laiqor_mdac`, flattened with its straps), the drawn bias and the kit's gate-drive buffers, all
-extracted with their capacitance. The conversion rows run the whole converter with the core and the
+(`laiqor_mdac`, flattened with its straps and extracted by `make extracted`, which joins the fingers
+of each device), the drawn bias and the kit's gate-drive buffers, all extracted with their
+capacitance. The conversion rows run the whole converter with the core and the
 bias extracted and the clock generator, phase drivers and sub-ADC on their schematics.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.40 LSB | 0.40 LSB | 0.40 LSB | transistors, core and bias extracted |
-| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.70 LSB | | | transistors, core and bias extracted |
+| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.78 LSB | | | transistors, core and bias extracted |
 | Supply power while converting | 2 mW (tt) | 0.50 mW | 0.29 mW | 0.97 mW | transistors, core and bias extracted |
 | Residue error 150 ns after a 0.8 V step | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
 | Residue error, drawn core alone (`laiqor_mdac.toml`) | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
@@ -59,8 +61,8 @@ bias extracted and the clock generator, phase drivers and sub-ADC on their schem
 | Common-mode loop phase margin | 45 deg | 61.1 deg | 62.7 deg | 57.0 deg | extracted |
 | Bias start-up to half current, worst of both ramps | 10 us | 0.068 us | 0.113 us | 0.045 us | extracted |
 | Bias start-up, drawn bias alone (`laiqor_bias.toml`) | 10 us | 0.068 us | 0.113 us | 0.045 us | extracted |
-| Supply rejection at 1 MHz, input-referred | 50 dB | 65.7 dB | 74.8 dB | 65.7 dB | extracted |
-| Supply rejection, 8 mismatch samples at tt | 50 dB | 56.1 to 71.2 dB | | | extracted |
+| Supply rejection at 1 MHz, input-referred | 50 dB | 66.5 dB | 76.8 dB | 66.1 dB | extracted |
+| Supply rejection, 8 mismatch samples at tt | 50 dB | 57.4 to 71.0 dB | | | extracted |
 | OTA DC gain, lowest over ±0.4 V a side | 66 dB | 71.4 dB | 72.1 dB | 68.4 dB | extracted |
 | OTA tail drain-source voltage |  | 0.72 V | 0.52 V | 0.84 V | extracted |
 | OTA supply current |  | 235 uA | 148 uA | 399 uA | extracted |
@@ -105,7 +107,7 @@ asserted and set no initial condition.
 | Reset release (rst_n) to the first valid code | 4.90 us | 4.90 us | 4.90 us | transistors, core and bias extracted |
 | avdd bounce after the first conversion, peak to peak | 8.8 mV | 7.3 mV | 11.0 mV | transistors, core and bias extracted |
 | dvdd bounce after the first conversion, peak to peak | 1.8 mV | 1.3 mV | 2.6 mV | transistors, core and bias extracted |
-| Staircase time points | 36324 | 36185 | 37220 | transistors, core and bias extracted |
+| Staircase time points | 32646 | 32686 | 33433 | transistors, core and bias extracted |
 
 The role and decision latches hold their state by charge for half a period. With the clock stopped
 and every latch input at the other level, the first latch is lost after 0.28 us at ff_hot
@@ -139,7 +141,9 @@ reference decoupling are not drawn yet.
 Each block's shortest bench was run once at the crossings that the specification's ranges allow
 beside the locked corners, and the staircase at the two crossings of passives against transistors
 (`make crossings`, 2026-12-21, outside CI, through `corners/crossings.toml`, which adds these corners
-to `signoff/laiqor.toml`). The drawn cells are extracted, the others are schematics.
+to `signoff/laiqor.toml`). The drawn cells are extracted, the others are schematics. These runs
+came before the core's own extraction with its fingers joined and before the 20 ns staircase steps,
+so settle, psrr and the staircase there used signoff's extraction with one transistor a finger.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -185,7 +189,7 @@ GNU make and Python 3 with pytest (`requirements.txt`). The SKY130 PDK is found 
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every xschem leaf into `build/xschem/`, builds the drawn cells' GDS into `build/layout/` and compiles the sequencer for co-simulation |
+| `make` | netlists every xschem leaf into `build/xschem/`, builds the drawn cells' GDS into `build/layout/`, extracts the drawn core into `build/extracted/` and compiles the sequencer for co-simulation |
 | `make test` | the above, then the project's own tests (pytest) |
 | `make run` | the staircase at tt: prints the eight codes, their errors and the power |
 | `make layout-png` | the layout pictures in `doc/` |
@@ -217,16 +221,16 @@ the drawn bias).
 
 ## Bench CPU time
 
-Measured with `/usr/bin/time` around `signoff sim signoff/laiqor.toml BENCH --corner tt --samples 0`
-on 2026-12-21, alone on the 8-core machine that runs CI (user time, including signoff's own start-up
-and its extraction of the drawn cells that the bench uses), one thread a run. The staircase is timed
-at ss_cold, its slowest corner.
+User time of one run alone on the 8-core machine that runs CI, one thread a run, on 2026-12-21. The
+staircase was timed through `signoff sim signoff/laiqor.toml staircase --corner C --samples 0`
+(with signoff's own start-up and extraction), the other core benches by rerunning the run folder's
+deck in ngspice, and the rest through `signoff sim` as before.
 
 | Bench | CPU time | Runs in CI | Budget |
 |---|---|---|---|
-| staircase | 1125 s at ss_cold (18.7 min) | 11 (3 corners, 8 samples) | 4 min, missed |
-| settle | 137 s | 6 (3 corners in each of two configurations) | 1 min, missed |
-| psrr | 122 s | 11 (3 corners, 8 samples) | 1 min, missed |
+| staircase | 1046 s at ss_cold, 1082 s at tt, 1062 s at ff_hot (5 ns steps) | 11 (3 corners, 8 samples) | 4 min, missed |
+| settle | 121 s at tt | 6 (3 corners in each of two configurations) | 1 min, missed |
+| psrr | 94 s at tt | 11 (3 corners, 8 samples) | 1 min, missed |
 | startup | 43 s | 9 (two configurations and the planted start-up fault) | 1 min |
 | comparator | 34 s | 3 | 1 min |
 | clocks | 28 s | 3 | 1 min |
@@ -238,22 +242,33 @@ at ss_cold, its slowest corner.
 | latch_hold | 8.3 s | none | 1 min |
 | switch | 4.6 s | none | 1 min |
 
-The staircase runs with ngspice's trtol at 3 instead of the 1 that XSPICE devices impose. On
-2026-12-21 the staircase was run both ways at tt, ss_cold and ff_hot on one copy of the tree (with
-the capacitor array before its final balancing of the p and n parasitics), through `signoff sim
-signoff/laiqor.toml staircase --corner C --samples 0`. All six runs read the same eight codes (25,
-192, 384, 493, 531, 640, 832 and 999), and a trtol of 3 took 33% fewer time points (36,324 against
-54,186 at tt) and 25% less CPU time. The mismatch samples were run with a trtol of 3 only.
+The core benches simulate the project's own flat extraction of the drawn core, with the fingers of
+each device joined (`make extracted`), in place of signoff's extraction with one transistor a
+finger. That took the staircase at ss_cold from 1125 to 1046 CPU-seconds. The core benches now use
+ngspice's KLU solver, which took settle from 161 to 121 CPU-seconds and psrr from 135 to 94 with
+the same figures. The staircase takes steps of up to 20 ns between clock edges instead of 5 ns,
+which takes 5 to 6% fewer Newton iterations and read the same eight codes at the three corners.
 
-Counted over every corner, sample and fault, CI needs about 255 CPU-minutes of simulation against its
-budget of 120, and the staircases are 200 of them. The drawn core costs the most: its extraction
-gives each finger of a multi-finger device a BSIM4 instance of its own (324 transistors against 126
-in the schematics), and its coupling capacitances raise the circuit to about 5,100 equations, so a
-Newton iteration takes about twice as long as with the schematic core. The attempts to shorten the
-staircase and their figures are in the design notes (Staircase CPU time). The time of the whole
-`.ci/run` is 2386 s (39.8 minutes) after the installs on this 8-core machine and 268 CPU-minutes in
-all (`.ci/run` in a clean clone, 2026-12-21). That is over the 30-minute aim, and a 2-core machine
-would need about 135 minutes, over CI's limit of 120.
+The staircase runs with ngspice's trtol at 3 instead of the 1 that XSPICE devices impose. A trtol of
+3 and of 1 read the same eight codes at tt, ss_cold and ff_hot (an earlier copy of the tree, before
+the array's p and n parasitics were balanced). A trtol of 5 took about a fifth fewer Newton
+iterations, but in a whole `.ci/run` (commit 571a56b) it read 998 for the top level at tt and
+ss_cold and 494 for the fourth level of the first mismatch sample, one code from what a trtol of 3
+reads, so 3 stays.
+
+Eight copies of the first 3 us of the staircase run together took 111 to 113 CPU-seconds each
+against 97 alone, and eleven together 116 to 121 each. With four runs a core (commit d94a54c) each
+staircase run took about a fifth more CPU time than alone and the whole `.ci/run` took 2529 s (42.2
+minutes) after the installs and 311 CPU-minutes. `.ci/run` now gives each configuration five runs
+more than the machine has cores, so the eleven staircase runs start together. In a clean clone
+on commit 223f0ac `.ci/run` took 3149 s (52.5 minutes) after the installs and 315 CPU-minutes, but
+an OpenROAD trial outside CI used two of the eight cores for its first 35 minutes, so that time is
+no guide. The same settings with a trtol of 5 (commit 571a56b, with nothing else on the machine)
+took 2052 s (34.2 minutes) and 255 CPU-minutes, and a trtol of 3 adds about a quarter to each
+staircase.
+That is over the 30-minute aim and over the budget of 120 CPU-minutes, so a 2-core machine would
+need about 150 minutes, over CI's limit of 120. The staircase is three quarters of it, and
+the attempts to shorten it are in the design notes (Staircase CPU time).
 
 ## Layout of the tree
 
