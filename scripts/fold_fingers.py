@@ -87,14 +87,13 @@ def fold(lines, cell):
                 raise Unreadable(f"{name}: {error}") from None
             key = (model, gate, bulk, frozenset((drain, source)), values["w"], values["l"])
             if key not in devices:
-                devices[key] = {"name": name, "drain": drain, "source": source, "nf": 0,
-                                "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                devices[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,
+                                "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
                 order.append(key)
                 body.append(key)
             device = devices[key]
             same_way = drain == device["drain"]
-            device["nf"] += 1
-            device["w"] += values["w"]
+            device["fingers"] += 1
             device["ad"] += values["ad"] if same_way else values["as"]
             device["pd"] += values["pd"] if same_way else values["ps"]
             device["as"] += values["as"] if same_way else values["ad"]
@@ -112,11 +111,11 @@ def fold(lines, cell):
     out = []
     for item in body:
         if isinstance(item, tuple):
-            model, gate, bulk, _, _, length = item
+            model, gate, bulk, _, width, length = item
             d = devices[item]
-            n = d["nf"]
+            n = d["fingers"]
             out.append(f"{d['name']} {d['drain']} {gate} {d['source']} {bulk} {model} "
-                       f"w={d['w'] / n:.6g} l={length:.6g} "
+                       f"w={width:.6g} l={length:.6g} "
                        f"ad={d['ad'] / n:.6g} as={d['as'] / n:.6g} "
                        f"pd={d['pd'] / n:.6g} ps={d['ps'] / n:.6g} mult={n} m={n}")
         else:
