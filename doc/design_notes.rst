@@ -188,23 +188,28 @@ Fingers joined (2026-12-21)
    netlist in its ``extracted`` key, which signoff matches against the schematic. The core has 127
    transistors again and the circuit 4,107 equations. On the first 8 us at ss_cold, three runs at
    once, a run took 254 CPU-seconds against 344 with signoff's extraction and 229 with every cell
-   on its schematic. The whole staircase alone took 1046 CPU-seconds at ss_cold (against 1125),
-   1082 at tt and 1062 at ff_hot (two runs at once), with 208,050 Newton iterations at 3.8 ms each
-   at ss_cold. The gain is smaller than the device count suggests, because the phase drivers, clock
+   on its schematic (extracted core in both joined runs with total width and ``nf``, the first form
+   below). The whole staircase alone took 1046 CPU-seconds at ss_cold (against 1125), and 1082 at
+   tt and 1062 at ff_hot (two runs at once), with 208,050 Newton iterations at 3.8 ms each at
+   ss_cold, all with that first form. On the first 4 us at tt the first and the final form took
+   142 CPU-seconds each, two runs at once. The gain is smaller than the device count suggests, because the phase drivers, clock
    generator, sub-ADC and buffers (about 610 transistors) are unchanged.
 
    The joined device first took the fingers' total width with ``nf``, as the schematic writes it.
-   The supply rejection at tt then read 68.6 dB against 65.7 dB with one device a finger. The
+   The extracted supply rejection at tt then read 68.6 dB against 65.7 dB with one device a finger
+   (the psrr deck rerun in ngspice on each netlist). The
    kit's model subcircuits compute terms from the instance's ``w`` (threshold corrections, and the
    default ``nrd`` and ``nrs``), and in the extraction that is the finger's width; which of these
    moved the figure was not traced. A joined device is therefore written as one finger with
    ``m`` for the count and ``mult`` for the kit's mismatch, which takes ``1/sqrt(w*l*mult)``; the
-   rejection reads 66.5 dB with it.
+   extracted rejection reads 66.5 dB with it, in the same deck rerun and in ``.ci/run`` (commit
+   223f0ac).
 
 KLU in the core benches (2026-12-21)
    ``settle``, ``psrr`` and ``startup`` now use ngspice's KLU solver, as the staircase does. At
-   tt, with the fingers joined, settle went from 161 to 121 CPU-seconds and psrr from 135 to 94,
-   with the same figures to the last printed digit (error 0.0109 mV, rejection 68.5681 dB).
+   tt, on the first form of the joined core, settle went from 161 to 121 CPU-seconds and psrr from
+   135 to 94, with the same extracted figures to the last printed digit (error 0.0109 mV, rejection
+   68.5681 dB), each deck rerun in ngspice with two staircase runs beside it.
 
 Longer steps between edges (2026-12-21)
    The staircase's largest step went from 5 to 20 ns. The three corners then took 32,681, 32,662
@@ -225,8 +230,8 @@ Runs at once (2026-12-21)
    slower. What set the CI time was the packing: eleven staircase
    runs of about 18 CPU-minutes each on eight cores, with one run a core, take two staircases end to
    end. With four runs a core (commit d94a54c) every staircase started within the first minute, but
-   each took about a fifth more CPU time than alone, and ``.ci/run`` took 42.2 minutes and 311
-   CPU-minutes. ``.ci/run`` now gives each configuration five runs more than the cores.
+   each had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
+   alone, and ``.ci/run`` took 42.2 minutes and 311 CPU-minutes. ``.ci/run`` now gives each configuration five runs more than the cores.
 
 Still over budget
    The staircase remains over its 4 CPU-minute budget after these attempts (figures in the README,

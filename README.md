@@ -221,10 +221,13 @@ the drawn bias).
 
 ## Bench CPU time
 
-User time of one run alone on the 8-core machine that runs CI, one thread a run, on 2026-12-21. The
-staircase was timed through `signoff sim signoff/laiqor.toml staircase --corner C --samples 0`
-(with signoff's own start-up and extraction), the other core benches by rerunning the run folder's
-deck in ngspice, and the rest through `signoff sim` as before.
+User time on the 8-core machine that runs CI, one thread a run, on 2026-12-21. The staircase was
+timed through `signoff sim signoff/laiqor.toml staircase --corner C --samples 0` (with signoff's own
+start-up and extraction): ss_cold alone, tt and ff_hot two at once. The staircase, settle and psrr
+figures were taken with the first form of the joined core netlist (total width with `nf`, design
+notes, Fingers joined), whose runs took the same time as the final form's on a 4 us window (142 s
+each). settle and psrr were timed by rerunning the run folder's deck in ngspice with the two
+staircase runs beside them, and the rest through `signoff sim` alone, before this day's changes.
 
 | Bench | CPU time | Runs in CI | Budget |
 |---|---|---|---|
@@ -244,9 +247,10 @@ deck in ngspice, and the rest through `signoff sim` as before.
 
 The core benches simulate the project's own flat extraction of the drawn core, with the fingers of
 each device joined (`make extracted`), in place of signoff's extraction with one transistor a
-finger. That took the staircase at ss_cold from 1125 to 1046 CPU-seconds. The core benches now use
-ngspice's KLU solver, which took settle from 161 to 121 CPU-seconds and psrr from 135 to 94 with
-the same figures. The staircase takes steps of up to 20 ns between clock edges instead of 5 ns,
+finger. That took the staircase at ss_cold from 1125 to 1046 CPU-seconds (first form of the joined
+netlist). The core benches now use ngspice's KLU solver, which took settle from 161 to 121
+CPU-seconds and psrr from 135 to 94 with the same figures (first form); psrr took 103 CPU-seconds
+with KLU on the final form. The staircase takes steps of up to 20 ns between clock edges instead of 5 ns,
 which takes 5 to 6% fewer Newton iterations and read the same eight codes at the three corners.
 
 The staircase runs with ngspice's trtol at 3 instead of the 1 that XSPICE devices impose. A trtol of
@@ -258,7 +262,8 @@ reads, so 3 stays.
 
 Eight copies of the first 3 us of the staircase run together took 111 to 113 CPU-seconds each
 against 97 alone, and eleven together 116 to 121 each. With four runs a core (commit d94a54c) each
-staircase run took about a fifth more CPU time than alone and the whole `.ci/run` took 2529 s (42.2
+staircase run had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
+alone, and the whole `.ci/run` took 2529 s (42.2
 minutes) after the installs and 311 CPU-minutes. `.ci/run` now gives each configuration five runs
 more than the machine has cores, so the eleven staircase runs start together. In a clean clone
 on commit 223f0ac `.ci/run` took 3149 s (52.5 minutes) after the installs and 315 CPU-minutes, but
