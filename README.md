@@ -263,7 +263,7 @@ reads, so 3 stays.
 Eight copies of the first 3 us of the staircase run together took 111 to 113 CPU-seconds each
 against 97 alone, and eleven together 116 to 121 each. With four runs a core (commit d94a54c) each
 staircase run had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
-alone, and the whole `.ci/run` took 2529 s (42.2
+with one or two runs at once, and the whole `.ci/run` took 2529 s (42.2
 minutes) after the installs and 311 CPU-minutes. `.ci/run` now gives each configuration five runs
 more than the machine has cores, so the eleven staircase runs start together. In a clean clone
 on commit 223f0ac `.ci/run` took 3149 s (52.5 minutes) after the installs and 315 CPU-minutes, but
