@@ -95,3 +95,8 @@ crossings: all
 	    | xargs -P $(CROSS_JOBS) -n 1 sh scripts/crossings.sh
 	cat build/crossings/*.summary > build/crossings/summary.txt
 	cat build/crossings/summary.txt
+
+# the sequencer placed and routed on sky130hd, in build/flow
+.PHONY: flow
+flow:
+	sh flow/run.sh

@@ -233,9 +233,68 @@ Runs at once (2026-12-21)
    each had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
    with one or two runs at once, and ``.ci/run`` took 42.2 minutes and 311 CPU-minutes. ``.ci/run`` now gives each configuration five runs more than the cores.
 
-Still over budget
-   The staircase remains over its 4 CPU-minute budget after these attempts (figures in the README,
-   Bench CPU time), and CI over its 30-minute aim and its 120 CPU-minutes. Both stay listed in
-   ``signoff/pending``. What remains is the device count of the blocks that switch at every edge
-   (the two phase drivers are 328 of the run's 740 transistors) and the time points that their
-   edges take.
+Where the time points go (2026-12-21)
+   The staircase deck at tt (commit 0d44450, joined core), rerun in ngspice over 2 to 3 us with
+   every node written, took 1017 time points for three clock periods: about 170 an edge, and
+   almost none between edges. At each edge the steps follow a chain of about twenty stages that
+   switch one after another over 8 to 10 ns: the clock generator's three RC delays (late, strobe
+   wait and gap, each a slow ramp into an inverter, 100 ps steps for 3 to 6 ns), the phase
+   drivers' latches and gates, the comparators' decision and latch, the bridge buffers and the
+   supply's recovery through the package.
+
+   Two bounds were measured on the first 4 us at tt, two runs at once, neither of them a design
+   that may land:
+
+   - With the five package inductors at 1 fF instead of 2 nH, the run took 2285 time points
+     against 3554, 15,769 Newton iterations against 20,485, and 19% less CPU time. The package
+     is the plan's (10 Ohm and 2 nH a pin), so this stays.
+   - With the clock generator replaced by ideal pulses at its own measured edges (ph1, ph1e, ph2,
+     ph2e and strobe, 0.2 ns edges), the run took 17,314 iterations and 76 CPU-seconds against
+     102: 25% less. A redesigned clock generator can take part of this, not all of it.
+
+   The kit's transistor models set ``rbodymod=1``, so each transistor brings its own body network:
+   the staircase solves 4107 equations for about 740 transistors, and a Newton iteration costs
+   3.6 to 5.4 ms by the load on the machine.
+
+Smooth clock edges (2026-12-21)
+   The staircase's clock comes from a pulse source with 1 ns linear edges, whose four corners a
+   period are breakpoints; after each one ngspice restarts the step at a few picoseconds. A
+   behavioural source with tanh-shaped edges (10 to 90% in 0.8 ns, crossing mid-supply at the same
+   instants) took 27% fewer time points at each corner (23,828 against 32,689 at tt) and on the
+   first 4 us at tt 17,056 Newton iterations against 20,485. But the whole runs read wrong codes
+   (code error 328 LSB at tt, 232 at ff_hot): with no breakpoints a step could cross a whole edge.
+   Over the first 6 us at tt the clock node's mid-supply crossings, read from the run's own time
+   points, fell up to 4.4 ns from the source's instants (0.01 ns with the pulse source), and the
+   comparators' decisions changed 40 times against 12. The fewer time points were edges that were not resolved, so
+   the pulse source stays; a stimulus without breakpoints was counted as an attempt only after
+   its whole runs were compared.
+
+Schmitt triggers after the RC delays (2026-12-21)
+   The clock generator's three RC delays each end in an inverter that a slow ramp drives through
+   its high-gain region. Six-transistor Schmitt triggers in their place (a trial on a copy of the
+   netlist, with the smooth clock) took 32,225 Newton iterations on the first 4 us at tt against
+   17,056 with the same clock, so the inverters stay.
+
+Settle's step (2026-12-21)
+   The settle deck steps at most 0.1 ns, as its transient's step sets the largest step, so 1.83 us
+   take 18,457 time points (190 CPU-seconds at tt with seven runs beside it). With largest steps
+   of 0.5 and 1 ns the run took 50 and 33 CPU-seconds, but the settling error read 0.0427 and
+   0.0065 mV against 0.0137: the residue 150 ns after the step moved by tens of microvolts with the
+   step. The figure must not depend on the step, so settle keeps 0.1 ns.
+
+Newton limit (2026-12-21)
+   About 29% of the staircase's time steps are rejected (1460 of 5021 on the first 4 us at tt).
+   With ngspice's transient iteration limit ``itl4`` at 2, 5 or 30 instead of 10, set in the
+   control block or as a ``.option`` line, the window took exactly the same 20,485 iterations, 5021
+   steps and 1460 rejections. The setting had no visible effect here, so this says nothing about
+   where the rejections come from; ``itl4`` stays at its default.
+
+Out of reach on this design
+   Even with both bounds together, about 0.6 of the run's CPU time, the staircase would take
+   about 640 CPU-seconds at its slowest corner against its budget of 240, with a trtol of 3, and
+   trtol is the one setting that cut more (a third, at 7) and it moves codes. The staircase
+   therefore stays over its 4 CPU-minute budget after these attempts (figures in the README,
+   Bench CPU time), and CI over its 30-minute aim and its 120 CPU-minutes; both stay listed in
+   ``signoff/pending``, with the best figure. Eleven staircase runs of about 18 CPU-minutes take
+   about 200 CPU-minutes, so on a machine with two cores a whole ``.ci/run`` would take over two
+   hours.

@@ -76,8 +76,8 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
      - serious
      - Compensation terms added after saturation let a code wrap from 1023 to about 1.
      - Saturate after compensation.
-     - ``logic`` bench with ±0.9 V inputs (saturation now); coefficients of both signs when the
-       compensation stage is built.
+     - ``logic`` bench with ±0.9 V inputs and coefficient sets of both signs and full scale, and
+       the vectors of ``tests/cases/compensation_vectors.txt`` that saturate at both ends.
    * - R10
      - minor
      - A unity-gain hold in P1 cut the phase margin to about 47 degrees and sampled the input twice.
@@ -109,7 +109,9 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
        cancels the signal itself. A ratio figure taken before rounding can still pass.
      - Constrain the sample-weighted means of c_p and s_p to zero, compute SFDR and SNDR from the
        rounded 10-bit output, and fail a run whose fundamental gain moves.
-     - Model rows (the model is not built yet); the rule stands in the pending list.
+     - ``model/fit.py`` holds the means at zero, states its cut-off and fails a run whose
+       fundamental moves by more than 0.1 dB (``tests/test_model_fit.py``); the model rows, which
+       need the model bench, are not built and the rule stands in the pending list.
    * - S3
      - serious
      - A matched circuit at zero residue, without its bias, shows almost no differential ripple, so
@@ -187,15 +189,19 @@ Review of the later parts of the plan
        pass with coefficients that are wrong where it cannot see.
      - The model includes the sample-and-hold's dynamics, fits only reached patterns, prints its
        rank, and scores the coefficients at -1, -3 and -12 dBFS.
-     - Model bench, not built yet (listed in ``signoff/pending``).
+     - ``model/`` fits only reached patterns, prints its rank and scores the coefficients at -1,
+       -3 and -12 dBFS with the largest spur of any order (``tests/test_model_fit.py``, on a planted
+       cubic gain: 3.6 and 2.9 dB worse at -3 and -12 dBFS, so the weakness is shown, not fixed);
+       the model bench is not built yet (listed in ``signoff/pending``).
    * - L2
      - serious
      - A coefficient load during a conversion mixes old and new terms, and ties round differently in
        numpy and in an add-and-shift.
      - Shadow set copied at the edge that starts P0 after a synchronised load-done; halves round up
        in both.
-     - Logic bench and the bit-exact comparison with the model, not built yet (listed in
-       ``signoff/pending``).
+     - ``logic`` bench, which loads new sets during conversions; the model's fixed point and the
+       logic read the same 16 vectors (``tests/test_model_compensation.py`` and the logic bench);
+       a comparison over the model's own records waits for the model bench.
    * - L3
      - serious
      - Holding the CMFB node at the bias voltage in reset opens the common-mode loop and sends the

@@ -16,7 +16,8 @@ module laiqor_cosim (
     laiqor_sequencer sequencer (
         .clk(digital_in[3]), .rst_n(digital_in[2]), .dhi(digital_in[1]), .dlo(digital_in[0]),
         .role_a(role_a), .role_b(role_b), .ota_rst(ota_rst), .cmp_sel(cmp_sel),
-        .rst(rst), .code(code), .valid(valid)
+        .rst(rst), .code(code), .valid(valid),
+        .coef_data(1'b0), .coef_shift(1'b0), .coef_load(1'b0)
     );
 
     // The shim reports a time reversal whenever ngspice rejects a time point by more than one tick

@@ -11,7 +11,10 @@ module laiqor_sequencer (
     output logic       cmp_sel,
     output logic       rst,
     output logic [9:0] code,
-    output logic       valid
+    output logic       valid,
+    input  logic       coef_data,
+    input  logic       coef_shift,
+    input  logic       coef_load
 );
 
     // Reset enters the flush period, so set A tracks through a whole P11 before the first
@@ -132,12 +135,86 @@ module laiqor_sequencer (
         end
     end
 
-    // output code
-    logic signed [12:0] offset_sum;
-    logic signed [12:0] halved;
+    // decision pattern of d1, d2 and d3: 9 (d1 + 1) + 3 (d2 + 1) + (d3 + 1)
+    logic [4:0] pattern;
 
-    assign offset_sum = {raw_sum[11], raw_sum} + 13'sd1024;
-    assign halved = offset_sum >>> 1;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            pattern <= '0;
+        else if (period <= 2)
+            pattern <= ((period == 0) ? 5'd0 : pattern * 5'd3)
+                     + (dhi ? 5'd2 : (dlo ? 5'd0 : 5'd1));
+    end
+
+    // Coefficients, 12 bits each, for every pattern p:
+    //   c_p signed with 4 fraction bits, in LSB of D (-128 to +127.9375)
+    //   s_p signed with 14 fraction bits (-0.125 to +0.12494)
+    // They arrive on coef_data while coef_shift is high, sampled on the rising edge, pattern 0
+    // first, c_p before s_p, most significant bit first.
+    localparam int COEFFICIENT_BITS = 12;
+    localparam int SET_BITS = 27 * 2 * COEFFICIENT_BITS;
+
+    logic [SET_BITS-1:0] shadow_set;
+    logic [SET_BITS-1:0] working_set;
+    logic [2:0] load_sync;
+    logic load_pending;
+    logic load_rise;
+    logic load_copy;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            shadow_set <= '0;
+        else if (coef_shift)
+            shadow_set <= {shadow_set[SET_BITS-2:0], coef_data};
+    end
+
+    // coef_load is asynchronous: two flip-flops, then its rising edge
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            load_sync <= '0;
+        else
+            load_sync <= {load_sync[1:0], coef_load};
+    end
+
+    assign load_rise = load_sync[1] && !load_sync[2];
+
+    // The working set changes only at the edge that starts P0, the first such edge at least
+    // three rising edges after coef_load rises. The shadow set must not shift from that
+    // rise until the copy, at most 15 periods later.
+    assign load_copy = (load_rise || load_pending) && period == LAST_PERIOD;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            load_pending <= 1'b0;
+            working_set <= '0;
+        end else begin
+            load_pending <= (load_rise || load_pending) && !load_copy;
+            if (load_copy)
+                working_set <= shadow_set;
+        end
+    end
+
+    // terms of this conversion's pattern
+    logic signed [COEFFICIENT_BITS-1:0] offset_terms [27];
+    logic signed [COEFFICIENT_BITS-1:0] slope_terms [27];
+    logic signed [COEFFICIENT_BITS-1:0] offset_term;
+    logic signed [COEFFICIENT_BITS-1:0] slope_term;
+
+    for (genvar p = 0; p < 27; p++) begin : terms
+        assign offset_terms[p] = working_set[SET_BITS - 1 - 2 * COEFFICIENT_BITS * p -: COEFFICIENT_BITS];
+        assign slope_terms[p] = working_set[SET_BITS - 1 - COEFFICIENT_BITS * (2 * p + 1) -: COEFFICIENT_BITS];
+    end
+
+    assign offset_term = offset_terms[pattern];
+    assign slope_term = slope_terms[pattern];
+
+    // compensated code in units of 2^-14 LSB of D, rounded half up, then saturated
+    logic signed [27:0] accumulator;
+    logic signed [12:0] rounded;
+
+    assign accumulator = ((28'(raw_sum) + 28'sd1024) <<< 14) + (28'(offset_term) <<< 10)
+                       + 28'(slope_term) * 28'(raw_sum);
+    assign rounded = 13'((accumulator + 28'sd16384) >>> 15);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -146,12 +223,12 @@ module laiqor_sequencer (
         end else begin
             valid <= primed && (period == FLUSH_PERIOD);
             if (primed && period == FLUSH_PERIOD) begin
-                if (halved < 0)
+                if (rounded < 0)
                     code <= '0;
-                else if (halved > 1023)
+                else if (rounded > 1023)
                     code <= 10'd1023;
                 else
-                    code <= halved[9:0];
+                    code <= rounded[9:0];
             end
         end
     end

@@ -7,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl"
 RTL = ["rtl/laiqor_sequencer.sv"]
+VECTORS = ROOT / "tests" / "cases" / "compensation_vectors.txt"
 
 BENCHES = {
     "laiqor_sequencer_tb": "tb/laiqor_sequencer_tb.sv",
@@ -61,10 +62,23 @@ def main():
     samples = read_count(reset_log, r"^samples checked: (\d+)$", "reset samples")
     if samples == 0:
         fail("the reset test sampled nothing")
+    vectors = read_vectors(conversion_log)
 
     print(f"failures = {failures}")
     print(f"checked_conversions = {checked}")
     print(f"unknown_outputs = {unknown}")
+    if vectors == 0:
+        fail(f"compensation vectors not run ({VECTORS.relative_to(ROOT)} absent or empty)")
+    print(f"compensation_vectors = {vectors}")
+
+
+# The vector file is optional for the bench, but a run without it is reported as not run and
+# exits non-zero, so it never reads as a pass.
+def read_vectors(text):
+    found = re.findall(r"^compensation_vectors = (\d+|not run)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        fail(f"compensation_vectors read {len(found)} times")
+    return 0 if found[0] == "not run" else int(found[0])
 
 
 if __name__ == "__main__":

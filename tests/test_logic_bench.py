@@ -24,3 +24,16 @@ def test_garbled_or_repeated_count_fails():
         logic_bench.read_count("failures = x3\n", r"^failures = (\d+)$", "failures")
     with pytest.raises(SystemExit):
         logic_bench.read_count("failures = 1\nfailures = 0\n", r"^failures = (\d+)$", "failures")
+
+
+def test_vector_count_is_read():
+    assert logic_bench.read_vectors("compensation_vectors = 16\n") == 16
+
+
+def test_vectors_not_run_read_as_zero():
+    assert logic_bench.read_vectors("compensation_vectors = not run\n") == 0
+
+
+def test_missing_vector_line_fails():
+    with pytest.raises(SystemExit):
+        logic_bench.read_vectors(LOG)

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "flow"
+STA = WORK / "sta"
+ROUTE_DRC = WORK / "reports" / "sky130hd" / "laiqor_sequencer" / "base" / "5_route_drc.rpt"
+CORNERS = ("slow", "fast")
+
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_report(path):
+    if not path.is_file():
+        raise ReportError(f"{path.name} is missing")
+    return path.read_text()
+
+
+def worst_slack(text, name, corner):
+    # every path of report_checks names its corner and ends in a slack line, MET or VIOLATED
+    corners = re.findall(r"^Corner: (\S+)\s*$", text, flags=re.MULTILINE)
+    if any(found != corner for found in corners):
+        raise ReportError(f"{name} holds paths of corners {sorted(set(corners))}")
+    slacks = []
+    for line in text.splitlines():
+        if "slack" not in line:
+            continue
+        found = re.fullmatch(r"\s*" + NUMBER + r"\s+slack \((MET|VIOLATED)\)\s*", line)
+        if not found:
+            raise ReportError(f"{name}: unread slack line '{line.strip()}'")
+        slacks.append(float(found.group(1)))
+    if not slacks or len(slacks) != len(corners):
+        raise ReportError(f"{name} holds {len(slacks)} slacks for {len(corners)} paths")
+    return min(slacks)
+
+
+def worst_over_corners(slacks):
+    if set(slacks) != set(CORNERS):
+        raise ReportError(f"corners {sorted(slacks)} in place of {list(CORNERS)}")
+    return min(slacks.values())
+
+
+def route_drc_count(text):
+    # detailed routing writes one block per marker, each opening with its type
+    if text.strip() and "violation type" not in text:
+        raise ReportError("the routing DRC report is not in the expected form")
+    return len(re.findall(r"^\s*violation type:", text, flags=re.MULTILINE))
+
+
+def antenna_count(text):
+    found = re.findall(r"Found (\d+) net violations", text)
+    if len(found) != 1:
+        raise ReportError(f"antenna net count read {len(found)} times")
+    return int(found[0])
+
+
+def design_area(text):
+    found = re.findall(r"^Design area " + NUMBER + r" um\^2", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"design area read {len(found)} times")
+    return float(found[0])
+
+
+def figures():
+    setup = {}
+    hold = {}
+    for corner in CORNERS:
+        name = f"setup_{corner}.rpt"
+        setup[corner] = worst_slack(read_report(STA / name), name, corner)
+        name = f"hold_{corner}.rpt"
+        hold[corner] = worst_slack(read_report(STA / name), name, corner)
+
+    log = read_report(STA / "report.log")
+    violations = route_drc_count(read_report(ROUTE_DRC)) + antenna_count(log)
+    return {
+        "setup_slack_ns": worst_over_corners(setup),
+        "hold_slack_ns": worst_over_corners(hold),
+        "route_violations": violations,
+        "area_um2": design_area(log),
+    }
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    run = subprocess.run(["sh", "flow/run.sh"], cwd=ROOT, capture_output=True, text=True)
+    (WORK / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
+        print(f"flow bench: the flow exited with {run.returncode}", file=sys.stderr)
+        sys.exit(1)
+
+    try:
+        results = figures()
+    except ReportError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main()

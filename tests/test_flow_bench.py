@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import flow_bench  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_setup_slack_is_the_least_path():
+    assert flow_bench.worst_slack(case("flow_setup_slow.rpt"), "setup", "slow") == pytest.approx(80.380)
+
+
+def test_violated_hold_slack_is_read_negative():
+    assert flow_bench.worst_slack(case("flow_hold_fast.rpt"), "hold", "fast") == pytest.approx(-0.038)
+
+
+def test_report_of_the_wrong_corner_fails():
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.worst_slack(case("flow_hold_fast.rpt"), "hold", "slow")
+
+
+def test_worst_of_corners_in_both_orders():
+    assert flow_bench.worst_over_corners({"slow": 80.38, "fast": 82.03}) == pytest.approx(80.38)
+    assert flow_bench.worst_over_corners({"slow": 0.558, "fast": 0.103}) == pytest.approx(0.103)
+
+
+def test_missing_corner_fails():
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.worst_over_corners({"slow": 80.38})
+
+
+def test_violations_and_area_are_read():
+    assert flow_bench.route_drc_count(case("flow_route_drc.rpt")) == 2
+    assert flow_bench.route_drc_count("") == 0
+    assert flow_bench.antenna_count(case("flow_report.log")) == 3
+    assert flow_bench.design_area(case("flow_report.log")) == pytest.approx(4551)
+
+
+def test_garbled_reports_fail():
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.worst_slack(case("flow_hold_garbled.rpt"), "hold", "fast")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.worst_slack("No paths found.\n", "setup", "slow")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.route_drc_count("Segmentation fault\n")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.antenna_count("[INFO ORD-0030] Using 2 thread(s).\n")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.design_area("Design area nan um^2\n")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.read_report(tmp_path / "setup_slow.rpt")

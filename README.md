@@ -115,6 +115,73 @@ and every latch input at the other level, the first latch is lost after 0.28 us 
 a reset after a stopped clock (`signoff sim signoff/laiqor.toml latch_hold --corner C` on
 2026-12-21, schematic, outside CI).
 
+## Compensation stage and coefficient port
+
+The sequencer applies one constant and one slope term for each pattern p of the first three
+decisions, p = 9 (d1 + 1) + 3 (d2 + 1) + (d3 + 1), to the redundant sum D:
+
+    code = saturate(floor((D + 1024 + c_p + s_p D) / 2 + 1/2)), 0 to 1023
+
+| Coefficient | Width | Fraction bits | Range |
+|---|---|---|---|
+| c_p | signed 12 bits | 4, in LSB of D | -128 to +127.9375 |
+| s_p | signed 12 bits | 14 | -0.125 to +0.12494 |
+
+The sum is formed in units of 2^-14 LSB of D, rounded half up and saturated after compensation, so
+no code wraps. With every term at zero the code is (D + 1025) >> 1: halves round up, so an odd D
+reads one code higher than the halving of the first converter did, and the staircase codes moved
+with it.
+
+The 54 coefficients (648 bits) are shifted in on `coef_data` while `coef_shift` is high, on the
+rising clock edge, into a shadow set: pattern 0 first, c_p before s_p, most significant bit first.
+`coef_load` is synchronised in two flip-flops; the working set takes the shadow set at the edge that
+starts P0, the first at least three edges after `coef_load` rises, so no conversion uses a mix of
+old and new terms. The shadow set must not shift from that rise until the copy, at most 15 periods
+later. Reset clears both sets. In the co-simulated converter (staircase, cosim) the port is tied to
+zero, so the conversion rows judge the converter before compensation.
+
+The logic bench checks the stage against the bench's own reference with coefficient sets of both
+signs and full scale, at inputs of +/-0.9 V, with new sets loaded during conversions, and then the
+16 vectors of `tests/cases/compensation_vectors.txt`, whose codes follow from the equation above;
+the model's fixed point reads the same 16 codes (`tests/test_model_compensation.py`). The reset test
+checks that no output is unknown after reset with the new registers.
+
+## Error model (first cut)
+
+`model/` holds the converter as its equations (`converter.py`: each residue cycle with its set's
+capacitors, parasitic, injected charge, settling error and the OTA gain over the output level, the
+comparator offsets, and the sample-and-hold as an RC through the source and the switch), the
+compensation fixed point (`compensation.py`), the pseudo-inverse fit (`fit.py`, after Error
+Compensation in Pipeline A/D Converters, sections 3.2 to 3.4), the spectral figures (`spectrum.py`)
+and a command that fits records of decisions and writes the 54 coefficients in the port's order
+(`fit_command.py`). It is tested only on parameters planted in its tests: on a cubic OTA gain
+planted in `tests/test_model_fit.py` the fit took the test tone's SFDR from 63.4 to 76.5 dBc, but
+left it 3.6 and 2.9 dB worse at -3 and -12 dBFS, levels the fit never saw (run on 2026-12-21). Its
+parameters from the block benches, its noise estimate, the bench that runs it at each corner and
+sample, and the agreement sweep are not built, so the model rows stay in `signoff/pending`.
+
+## Sequencer flow
+
+`make flow` (and the `flow` bench, through `scripts/flow_bench.py`) places and routes the sequencer
+with OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/config.mk`, `flow/constraint.sdc`) in a
+420 um square die, then times the routed layout afresh at the slow (ss, -40 C, 1.60 V) and fast
+(ff, 100 C, 1.95 V) Liberty corners with a 5% derate, with the flow's own extraction. Outputs
+launched on the rising edge must settle within half a period (the ph1-transparent latches close
+about 4 ns after the falling edge), and those launched on the falling edge by the next rising edge
+(the ph2-transparent latches). The bench prints the worst setup and hold slack over both corners,
+the routed violations (detailed-routing DRC markers and antenna nets) and the area.
+
+| Figure | Value | Source |
+|---|---|---|
+| Worst setup slack, slow and fast corners | 157.7 ns (an input path, coef_shift to the shadow set) | routed sequencer |
+| Worst hold slack, slow and fast corners | 0.117 ns | routed sequencer |
+| Routed violations (DRC markers and antenna nets) | 0 | routed sequencer |
+| Standard-cell area | 69,538 um2 in a 420 um square die | routed sequencer |
+
+Figures from `make flow` on 2026-12-21 on the tree of this commit, which took 1035 CPU-seconds
+(user) and 592 s with two threads, nearly alone on the machine. The die's size and place in the
+macro's floorplan are not yet fixed with the analog layout.
+
 ## Layout
 
 The drawn cells are Magic scripts under `layout/` that place the kit's device generators and draw
@@ -184,8 +251,8 @@ servo was clamped below the supply (design notes, False operating points) it rea
 
 The project needs these tools on the path: `signoff` (the sign-off command, see below), ngspice 45
 with XSPICE and the Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-GNU make and Python 3 with pytest (`requirements.txt`). The SKY130 PDK is found through
-`$PDK_ROOT`.
+OpenROAD and Yosys with OpenROAD-flow-scripts (found through `$FLOW_HOME`), GNU make and Python 3
+with pytest and NumPy (`requirements.txt`). The SKY130 PDK is found through `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -195,6 +262,7 @@ GNU make and Python 3 with pytest (`requirements.txt`). The SKY130 PDK is found 
 | `make layout-png` | the layout pictures in `doc/` |
 | `make staircase-r1` | the staircase at ff_hot with 1 ps bridge delays (outside CI) |
 | `make blocks` | the block benches at every corner (outside CI) |
+| `make flow` | places and routes the sequencer in `build/flow/` and times it at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossed corners, and the staircase at the two passive crossings (outside CI) |
 | `.ci/run` | installs what it needs, runs `make test`, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
@@ -241,6 +309,7 @@ staircase runs beside them, and the rest through `signoff sim` alone, before thi
 | loop | 15 s | 3 | 1 min |
 | ota_gain | 4.7 s | 3 | 1 min |
 | logic | 2.2 s | 2 (with the planted logic fault) | 1 min |
+| flow | 1035 s (two threads, 592 s on the clock; `make flow`, nearly alone) | 1 | in the 120 CPU-minutes |
 | cosim | 28 s | none | 1 min |
 | latch_hold | 8.3 s | none | 1 min |
 | switch | 4.6 s | none | 1 min |
@@ -273,7 +342,16 @@ took 2052 s (34.2 minutes) and 255 CPU-minutes, and a trtol of 3 adds about a qu
 staircase.
 That is over the 30-minute aim and over the budget of 120 CPU-minutes, so a 2-core machine would
 need about 150 minutes, over CI's limit of 120. The staircase is three quarters of it, and
-the attempts to shorten it are in the design notes (Staircase CPU time).
+the attempts to shorten it are in the design notes (Staircase CPU time). The last commit of that
+work, 0d44450, passed a whole `.ci/run` in 2452 s (40.9 minutes), by the CI record kept for
+that commit.
+
+Where the staircase's time goes was measured on 2026-12-21 (design notes, Where the time points
+go): about 170 time points at each clock edge, over a chain of about twenty stages that switch in
+turn. On the first 4 us at tt, two runs at once, ideal clock pulses in place of the clock generator
+took 25% less CPU time, and the package inductors at 1 fF in place of 2 nH 19% less. Neither may
+land, and even both together would leave the staircase at about 640 CPU-seconds against 240, so the
+budget is out of reach on this design and stays in `signoff/pending` with its best figure.
 
 ## Layout of the tree
 
@@ -282,10 +360,12 @@ the attempts to shorten it are in the design notes (Staircase CPU time).
 | `xschem/` | leaf cells (xschem) |
 | `spice/` | levels above the leaves (hand-written SPICE) |
 | `rtl/`, `tb/` | sequencer, co-simulation wrapper, self-checking and reset benches |
+| `model/` | the error model, the compensation fixed point and its fit (Python) |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice decks |
 | `layout/` | Magic scripts of the drawn cells |
 | `corners/` | the crossed-corner configuration, outside CI |
-| `scripts/` | the staircase post script, the logic bench runner, the crossed-corner runner, the layout picture script, and the core's flat extraction with its finger-joining step |
+| `scripts/` | the staircase post script, the logic bench runner, the flow bench, the crossed-corner runner, the layout picture script, and the core's flat extraction with its finger-joining step |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, planted faults (`faults/`), project-written inputs (`cases/`) |
 | `doc/` | design review, design notes, layout pictures |
