@@ -39,9 +39,9 @@ the specification asks for after extraction is judged on their extracted netlist
 ## Results
 
 Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-21
-(commit 223f0ac), which ran `signoff run` on each configuration: SIGNOFF OPEN for
-`signoff/laiqor.toml`, with every miss
-listed in `signoff/pending`, and SIGNOFF PASS for `signoff/laiqor_mdac.toml` and
+(commit 25288bf), which ran `signoff run` on each configuration: SIGNOFF OPEN for
+`signoff/laiqor.toml` (25 of 30 rows passed, the five model rows failed and are listed in
+`signoff/pending`, planted faults 2 of 2), and SIGNOFF PASS for `signoff/laiqor_mdac.toml` and
 `signoff/laiqor_bias.toml`. That clone had no shared folder beside it, so its lock check was not
 applicable; `signoff lock` passes in the work tree. Rows marked extracted come from the drawn core
 (`laiqor_mdac`, flattened with its straps and extracted by `make extracted`, which joins the fingers
@@ -51,8 +51,8 @@ bias extracted and the clock generator, phase drivers and sub-ADC on their schem
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.40 LSB | 0.40 LSB | 0.40 LSB | transistors, core and bias extracted |
-| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.78 LSB | | | transistors, core and bias extracted |
+| Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.47 LSB | 0.57 LSB | 0.47 LSB | transistors, core and bias extracted |
+| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.70 LSB | | | transistors, core and bias extracted |
 | Supply power while converting | 2 mW (tt) | 0.50 mW | 0.29 mW | 0.97 mW | transistors, core and bias extracted |
 | Residue error 150 ns after a 0.8 V step | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
 | Residue error, drawn core alone (`laiqor_mdac.toml`) | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
@@ -72,24 +72,27 @@ bias extracted and the clock generator, phase drivers and sub-ADC on their schem
 | Comparator decision, 1 mV overdrive | 10 ns | 1.09 ns | 1.53 ns | 0.94 ns | schematic |
 | Sub-ADC trip points | ±0.2 V within 50 mV | ±199.3 mV | ±199.5 mV | ±198.7 mV | schematic |
 | Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic |
-| Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1226, 0 | | | RTL |
+| Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1627, 0 | | | RTL |
 | Model SFDR, SNDR, agreement | 66 dBc, 56 dB, 1 LSB | not built | | | model |
-| Routed sequencer slack and violations | 0 | not built | | | flow |
+| Routed sequencer: worst setup and hold slack, violations | 0, 0, 0 | 157.7 ns, 0.117 ns, 0 | | | flow, slow and fast corners |
 
 The staircase at tt reads:
 
 | Level | Code | Error after endpoint fit |
 |---|---|---|
-| -0.760 V | 25 | 0.00 LSB |
-| -0.500 V | 192 | +0.39 LSB |
-| -0.200 V | 384 | +0.16 LSB |
-| -0.030 V | 493 | +0.22 LSB |
-| +0.030 V | 531 | -0.22 LSB |
-| +0.200 V | 640 | -0.16 LSB |
-| +0.500 V | 832 | -0.39 LSB |
+| -0.760 V | 26 | 0.00 LSB |
+| -0.500 V | 192 | -0.43 LSB |
+| -0.200 V | 384 | -0.47 LSB |
+| -0.030 V | 493 | -0.30 LSB |
+| +0.030 V | 532 | +0.30 LSB |
+| +0.200 V | 641 | +0.47 LSB |
+| +0.500 V | 833 | +0.43 LSB |
 | +0.760 V | 999 | 0.00 LSB |
 
-ss_cold and ff_hot read the same eight codes. The rows of the specification that are not met or not
+ff_hot reads the same eight codes, and ss_cold reads 193 at -0.5 V. Against the previous CI run
+(commit 223f0ac), every code whose redundant sum D is odd reads one higher, as the compensation
+stage now rounds halves up (Compensation stage and coefficient port, below); the circuit is
+unchanged. The rows of the specification that are not met or not
 built yet, and the parts still to come, are listed in `signoff/pending`.
 
 ## Reset and start-up
@@ -107,7 +110,7 @@ asserted and set no initial condition.
 | Reset release (rst_n) to the first valid code | 4.90 us | 4.90 us | 4.90 us | transistors, core and bias extracted |
 | avdd bounce after the first conversion, peak to peak | 8.8 mV | 7.3 mV | 11.0 mV | transistors, core and bias extracted |
 | dvdd bounce after the first conversion, peak to peak | 1.8 mV | 1.3 mV | 2.6 mV | transistors, core and bias extracted |
-| Staircase time points | 32646 | 32686 | 33433 | transistors, core and bias extracted |
+| Staircase time points | 32673 | 32662 | 33426 | transistors, core and bias extracted |
 
 The role and decision latches hold their state by charge for half a period. With the clock stopped
 and every latch input at the other level, the first latch is lost after 0.28 us at ff_hot
@@ -178,8 +181,9 @@ the routed violations (detailed-routing DRC markers and antenna nets) and the ar
 | Routed violations (DRC markers and antenna nets) | 0 | routed sequencer |
 | Standard-cell area | 69,538 um2 in a 420 um square die | routed sequencer |
 
-Figures from `make flow` on 2026-12-21 on the tree of this commit, which took 1035 CPU-seconds
-(user) and 592 s with two threads, nearly alone on the machine. The die's size and place in the
+Figures from the flow bench in `.ci/run` (commit 25288bf, 2026-12-21); `make flow` on the same
+tree just before read the same four figures and took 1035 CPU-seconds (user) and 592 s with two
+threads, nearly alone on the machine. The die's size and place in the
 macro's floorplan are not yet fixed with the analog layout.
 
 ## Layout
@@ -344,7 +348,9 @@ That is over the 30-minute aim and over the budget of 120 CPU-minutes, so a 2-co
 need about 150 minutes, over CI's limit of 120. The staircase is three quarters of it, and
 the attempts to shorten it are in the design notes (Staircase CPU time). The last commit of that
 work, 0d44450, passed a whole `.ci/run` in 2452 s (40.9 minutes), by the CI record kept for
-that commit.
+that commit. With the flow added (commit 25288bf, clean clone, nothing else on the machine) it took
+2720 s (45.3 minutes) after the installs and 334 CPU-minutes (20,043 CPU-seconds, user and system),
+so a 2-core machine would need about 170 minutes.
 
 Where the staircase's time goes was measured on 2026-12-21 (design notes, Where the time points
 go): about 170 time points at each clock edge, over a chain of about twenty stages that switch in
