@@ -70,6 +70,17 @@ Two processes writing one vector
    Idle and amplify bits of a role word were written from two ``always_ff`` blocks, which the
    language forbids. They are now separate registers joined at the output.
 
+Flow output delays timed to the wrong latch (2026-12-21)
+   The first flow constraints gave every sequencer output an output delay of a quarter period.
+   Outputs launched on the rising edge (idle role bits, ota_rst) feed latches transparent in ph1,
+   which close about 4 ns after the falling edge, so they were allowed three quarters of a period
+   where they have half; those launched on the falling edge (amplify role bits, cmp_sel) feed the
+   ph2 latches and were held to a quarter period where they have half. ``flow/constraint.sdc`` now
+   gives the rising-edge outputs half a period of output delay and times the falling-edge ones to
+   the next rising edge. The worst setup slack moved from 79.6 ns to 157.7 ns (now an input path,
+   coef_shift into the shadow set); 79.6 ns is what a falling-edge output's quarter-period budget
+   leaves, though that report was not kept. Both are met.
+
 Whole converter
 ---------------
 
@@ -242,15 +253,15 @@ Where the time points go (2026-12-21)
    drivers' latches and gates, the comparators' decision and latch, the bridge buffers and the
    supply's recovery through the package.
 
-   Two bounds were measured on the first 4 us at tt, two runs at once, neither of them a design
-   that may land:
+   Two bounds were measured on the first 4 us at tt, each against the unchanged deck run beside
+   it (three to five ngspice runs at once), neither of them a design that may land:
 
    - With the five package inductors at 1 fF instead of 2 nH, the run took 2285 time points
      against 3554, 15,769 Newton iterations against 20,485, and 19% less CPU time. The package
      is the plan's (10 Ohm and 2 nH a pin), so this stays.
    - With the clock generator replaced by ideal pulses at its own measured edges (ph1, ph1e, ph2,
-     ph2e and strobe, 0.2 ns edges), the run took 17,314 iterations and 76 CPU-seconds against
-     102: 25% less. A redesigned clock generator can take part of this, not all of it.
+     ph2e and strobe, 0.2 ns edges), the run took 17,314 iterations against 20,485 and 76
+     CPU-seconds against 102: 25% less. A redesigned clock generator can take part of this, not all of it.
 
    The kit's transistor models set ``rbodymod=1``, so each transistor brings its own body network:
    the staircase solves 4107 equations for about 740 transistors, and a Newton iteration costs
@@ -260,20 +271,20 @@ Smooth clock edges (2026-12-21)
    The staircase's clock comes from a pulse source with 1 ns linear edges, whose four corners a
    period are breakpoints; after each one ngspice restarts the step at a few picoseconds. A
    behavioural source with tanh-shaped edges (10 to 90% in 0.8 ns, crossing mid-supply at the same
-   instants) took 27% fewer time points at each corner (23,828 against 32,689 at tt) and on the
-   first 4 us at tt 17,056 Newton iterations against 20,485. But the whole runs read wrong codes
-   (code error 328 LSB at tt, 232 at ff_hot): with no breakpoints a step could cross a whole edge.
-   Over the first 6 us at tt the clock node's mid-supply crossings, read from the run's own time
-   points, fell up to 4.4 ns from the source's instants (0.01 ns with the pulse source), and the
-   comparators' decisions changed 40 times against 12. The fewer time points were edges that were not resolved, so
-   the pulse source stays; a stimulus without breakpoints was counted as an attempt only after
-   its whole runs were compared.
+   instants) took 27% and 31% fewer time points in whole runs at tt and ff_hot (23,828 against
+   32,689 at tt), and on the first 4 us at tt 17,056 Newton iterations against 20,485. But both
+   whole runs read wrong codes (code error 328 LSB at tt, 232 at ff_hot; the run at ss_cold was
+   stopped): with no breakpoints a step could cross a whole edge. Over the first 6 us at tt the
+   clock node's mid-supply crossings, read from the run's own time points, fell up to 4.4 ns from
+   the source's instants (0.01 ns with the pulse source), and the comparators' decisions changed
+   40 times against 12. The time points saved were edges left unresolved, so the pulse source
+   stays.
 
 Schmitt triggers after the RC delays (2026-12-21)
    The clock generator's three RC delays each end in an inverter that a slow ramp drives through
    its high-gain region. Six-transistor Schmitt triggers in their place (a trial on a copy of the
-   netlist, with the smooth clock) took 32,225 Newton iterations on the first 4 us at tt against
-   17,056 with the same clock, so the inverters stay.
+   netlist, with the smooth clock above, later found to leave edges unresolved) took 32,225 Newton
+   iterations on the first 4 us at tt against 17,056 with the same clock, so the inverters stay.
 
 Settle's step (2026-12-21)
    The settle deck steps at most 0.1 ns, as its transient's step sets the largest step, so 1.83 us
@@ -291,7 +302,7 @@ Newton limit (2026-12-21)
 
 Out of reach on this design
    Even with both bounds together, about 0.6 of the run's CPU time, the staircase would take
-   about 640 CPU-seconds at its slowest corner against its budget of 240, with a trtol of 3, and
+   about 600 CPU-seconds (0.6 of the 995 measured alone) at its slowest corner against its budget of 240, with a trtol of 3, and
    trtol is the one setting that cut more (a third, at 7) and it moves codes. The staircase
    therefore stays over its 4 CPU-minute budget after these attempts (figures in the README,
    Bench CPU time), and CI over its 30-minute aim and its 120 CPU-minutes; both stay listed in

@@ -128,10 +128,7 @@ def main(argv):
     for line in quantized.saturated:
         print(f"saturated: {line}")
     for record in test_records:
-        D = converter.redundant_sum(record.d)
-        p = compensation.pattern(record.d)
-        before = spectrum.figures(compensation.output_code(D), record.bin)
-        after = spectrum.figures(compensation.output_code(D, p, quantized.c_int, quantized.s_int), record.bin)
+        before, after = spectrum.decision_figures(record.d, record.bin, quantized)
         print(f"test bin {record.bin} at {record.level_dbfs:g} dBFS: "
               f"SFDR {before.sfdr_dbc:.2f} -> {after.sfdr_dbc:.2f} dBc, "
               f"SNDR {before.sndr_db:.2f} -> {after.sndr_db:.2f} dB")

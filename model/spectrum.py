@@ -50,14 +50,19 @@ def worst_of(values, higher_is_better=True):
     return min(values) if higher_is_better else max(values)
 
 
-def record_figures(parameters, quantized, bin, level_dbfs, seed):
-    """Figures before and after compensation for one converted sine."""
-    d = converter.sine_record(parameters, bin, level_dbfs, seed)
+def decision_figures(d, bin, quantized):
+    """Figures of a record of decisions before and after compensation."""
     D = converter.redundant_sum(d)
     p = compensation.pattern(d)
     before = figures(compensation.output_code(D), bin)
     after = figures(compensation.output_code(D, p, quantized.c_int, quantized.s_int), bin)
     return before, after
+
+
+def record_figures(parameters, quantized, bin, level_dbfs, seed):
+    """Figures before and after compensation for one converted sine."""
+    d = converter.sine_record(parameters, bin, level_dbfs, seed)
+    return decision_figures(d, bin, quantized)
 
 
 def score(parameters, quantized, seed=TEST_SEED):

@@ -25,10 +25,10 @@ module laiqor_reset_tb;
     logic held_low = 1'b0;
     wire open_data;
     wire open_shift;
-    wire open_load_done;
+    wire open_load;
     logic random_data = 1'b0;
     logic random_shift = 1'b0;
-    logic random_load_done = 1'b0;
+    logic random_load = 1'b0;
 
     integer seed = SEED;
     int unknown = 0;
@@ -46,14 +46,14 @@ module laiqor_reset_tb;
         .clk(clk), .rst_n(rst_n), .dhi(dhi), .dlo(dlo),
         .role_a(role_a[1]), .role_b(role_b[1]), .ota_rst(ota_rst[1]), .cmp_sel(cmp_sel[1]),
         .rst(rst[1]), .code(code[1]), .valid(valid[1]),
-        .coef_data(open_data), .coef_shift(open_shift), .coef_load(open_load_done)
+        .coef_data(open_data), .coef_shift(open_shift), .coef_load(open_load)
     );
 
     laiqor_sequencer loading (
         .clk(clk), .rst_n(rst_n), .dhi(dhi), .dlo(dlo),
         .role_a(role_a[2]), .role_b(role_b[2]), .ota_rst(ota_rst[2]), .cmp_sel(cmp_sel[2]),
         .rst(rst[2]), .code(code[2]), .valid(valid[2]),
-        .coef_data(random_data), .coef_shift(random_shift), .coef_load(random_load_done)
+        .coef_data(random_data), .coef_shift(random_shift), .coef_load(random_load)
     );
 
     always #(HALF_PERIOD) clk = ~clk;
@@ -69,7 +69,7 @@ module laiqor_reset_tb;
         random_data = $random(seed);
         random_shift = $random(seed);
         if ($unsigned($random(seed)) % 8 == 0)
-            random_load_done = !random_load_done;
+            random_load = !random_load;
     end
 
     function automatic int unknown_bits(input logic [1023:0] bits, input int width);

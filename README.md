@@ -295,15 +295,16 @@ the drawn bias).
 
 User time on the 8-core machine that runs CI, one thread a run, on 2026-12-21. The staircase was
 timed through `signoff sim signoff/laiqor.toml staircase --corner C --samples 0` (with signoff's own
-start-up and extraction): ss_cold alone, tt and ff_hot two at once. The staircase, settle and psrr
-figures were taken with the first form of the joined core netlist (total width with `nf`, design
+start-up and extraction). The latest staircase figure (994.8 s user and 4.8 s system, 16 min 39 s
+on the clock) was taken at ss_cold with nothing else running. The earlier staircase figures, and
+settle and psrr, were taken with the first form of the joined core netlist (total width with `nf`, design
 notes, Fingers joined), whose runs took the same time as the final form's on a 4 us window (142 s
 each). settle and psrr were timed by rerunning the run folder's deck in ngspice with the two
 staircase runs beside them, and the rest through `signoff sim` alone, before this day's changes.
 
 | Bench | CPU time | Runs in CI | Budget |
 |---|---|---|---|
-| staircase | 1046 s at ss_cold, 1082 s at tt, 1062 s at ff_hot (5 ns steps) | 11 (3 corners, 8 samples) | 4 min, missed |
+| staircase | 995 s at ss_cold alone (final netlist, 20 ns steps, tree of commit 4d1fd97); earlier, 1046 s at ss_cold alone, 1082 s at tt and 1062 s at ff_hot two at once (first form, 5 ns steps) | 11 (3 corners, 8 samples) | 4 min, missed |
 | settle | 121 s at tt | 6 (3 corners in each of two configurations) | 1 min, missed |
 | psrr | 94 s at tt | 11 (3 corners, 8 samples) | 1 min, missed |
 | startup | 43 s | 9 (two configurations and the planted start-up fault) | 1 min |
@@ -354,9 +355,10 @@ so a 2-core machine would need about 170 minutes.
 
 Where the staircase's time goes was measured on 2026-12-21 (design notes, Where the time points
 go): about 170 time points at each clock edge, over a chain of about twenty stages that switch in
-turn. On the first 4 us at tt, two runs at once, ideal clock pulses in place of the clock generator
-took 25% less CPU time, and the package inductors at 1 fF in place of 2 nH 19% less. Neither may
-land, and even both together would leave the staircase at about 640 CPU-seconds against 240, so the
+turn. On the first 4 us at tt, each against the unchanged deck run beside it, ideal clock pulses in
+place of the clock generator took 25% less CPU time, and the package inductors at 1 fF in place of
+2 nH 19% less. Neither may
+land, and even both together would leave the staircase at about 600 CPU-seconds (0.6 of 995) against 240, so the
 budget is out of reach on this design and stays in `signoff/pending` with its best figure.
 
 ## Layout of the tree
