@@ -242,7 +242,7 @@ Runs at once (2026-12-21)
    runs of about 18 CPU-minutes each on eight cores, with one run a core, take two staircases end to
    end. With four runs a core (commit d94a54c) every staircase started within the first minute, but
    each had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
-   with one or two runs at once, and ``.ci/run`` took 42.2 minutes and 311 CPU-minutes. ``.ci/run`` now gives each configuration five runs more than the cores.
+   with one or two runs at once, and ``.ci/run`` took 42.2 minutes and 311 CPU-minutes. ``.ci/run`` now gives each configuration five runs more than the cores on eight cores or more, and one run a core below that.
 
 Where the time points go (2026-12-21)
    The staircase deck at tt (commit 0d44450, joined core), rerun in ngspice over 2 to 3 us with

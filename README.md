@@ -338,15 +338,16 @@ Eight copies of the first 3 us of the staircase run together took 111 to 113 CPU
 against 97 alone, and eleven together 116 to 121 each. With four runs a core (commit d94a54c) each
 staircase run had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
 with one or two runs at once, and the whole `.ci/run` took 2529 s (42.2
-minutes) after the installs and 311 CPU-minutes. `.ci/run` now gives each configuration five runs
-more than the machine has cores, so the eleven staircase runs start together. In a clean clone
+minutes) after the installs and 311 CPU-minutes. On eight cores or more `.ci/run` now gives each
+configuration five runs more than the machine has cores, so the eleven staircase runs start
+together; below eight it gives one run a core, since the staircases then run end to end anyway. In a clean clone
 on commit 223f0ac `.ci/run` took 3149 s (52.5 minutes) after the installs and 315 CPU-minutes, but
 an OpenROAD trial outside CI used two of the eight cores for its first 35 minutes, so that time is
 no guide. The same settings with a trtol of 5 (commit 571a56b, with nothing else on the machine)
 took 2052 s (34.2 minutes) and 255 CPU-minutes, and a trtol of 3 adds about a quarter to each
 staircase.
 That is over the 30-minute aim and over the budget of 120 CPU-minutes, so a 2-core machine would
-need about 150 minutes, over CI's limit of 120. The staircase is three quarters of it, and
+have needed about 150 minutes then, over CI's limit of 120. The staircase is three quarters of it, and
 the attempts to shorten it are in the design notes (Staircase CPU time). The last commit of that
 work, 0d44450, passed a whole `.ci/run` in 2452 s (40.9 minutes), by the CI record kept for
 that commit. With the flow added (commit 25288bf, clean clone, nothing else on the machine) it took
