@@ -100,3 +100,10 @@ crossings: all
 .PHONY: flow
 flow:
 	sh flow/run.sh
+
+# datasheet plots in doc/, from the run folders that signoff leaves in build/signoff
+PLOTS ?= staircase settling loop spectrum
+
+.PHONY: plots
+plots:
+	OPENBLAS_NUM_THREADS=1 python3 scripts/plots.py $(PLOTS)

@@ -100,6 +100,7 @@ let ti = driver/(1 - driver)
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = db(tloop)
 let tphase = 180/pi*cph(tloop)
+wrdata loop_differential.txt tmag tphase
 meas ac crossover_hz when tmag=0 fall=1
 meas ac loop_phase_deg find tphase at=crossover_hz
 let margin = 180 + loop_phase_deg
@@ -119,6 +120,7 @@ let cm_ti = cm_driver/(1 - cm_driver)
 let cm_loop = (ac3.cm_tv*cm_ti - 1)/(ac3.cm_tv + cm_ti + 2)
 let cm_mag = db(cm_loop)
 let cm_phase = 180/pi*cph(cm_loop)
+wrdata loop_common_mode.txt cm_mag cm_phase
 meas ac cm_crossover_hz when cm_mag=0 fall=1
 meas ac cm_loop_phase_deg find cm_phase at=cm_crossover_hz
 let cm_margin = 180 + cm_loop_phase_deg

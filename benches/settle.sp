@@ -178,6 +178,7 @@ set num_threads=1
 save outp outn sump sumn xmdac.cmfb vcmi
 tran 0.1n 1830.3n
 let residue = v(outp) - v(outn)
+wrdata settle_residue.txt residue
 meas tran residue_early_v find residue at=985.33n
 meas tran residue_final_v find residue at=1825.33n
 let error = abs(residue_early_v - residue_final_v)*1000

@@ -78,6 +78,7 @@ set num_threads=1
 * settled latches in their wrong state at ss_cold.
 set xtrtol=3
 save vinp vinn supply_power avdd dvdd rst_n xdigital.valid
+save vinp_src vinn_src i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vcm_src)
 * Steps of at most 20 ns between the clock edges: against 5 ns, about 10% fewer time points and 6%
 * fewer Newton iterations, with the same eight codes at tt, ss_cold and ff_hot (2026-12-21).
 tran 2n 34u 0 20n
@@ -96,6 +97,37 @@ let reset_to_code_us = (first_valid - reset_released)*1e6
 echo "reset_to_code_us = $&reset_to_code_us"
 let time_points = length(time)
 echo "time_points = $&time_points"
+
+* pin currents while converting, in uA drawn from each bench source (negative when the pin returns
+* current), over the same 93 periods as the power
+meas tran avdd_avg avg i(vavdd) from=2u to=33u
+meas tran dvdd_avg avg i(vdvdd) from=2u to=33u
+meas tran vrefp_avg avg i(vrefp_src) from=2u to=33u
+meas tran vrefn_avg avg i(vrefn_src) from=2u to=33u
+meas tran vcm_avg avg i(vcm_src) from=2u to=33u
+let avdd_ua = -avdd_avg*1e6
+let dvdd_ua = -dvdd_avg*1e6
+let vrefp_ua = -vrefp_avg*1e6
+let vrefn_ua = -vrefn_avg*1e6
+let vcm_ua = -vcm_avg*1e6
+echo "avdd_ua = $&avdd_ua"
+echo "dvdd_ua = $&dvdd_ua"
+echo "vrefp_ua = $&vrefp_ua"
+echo "vrefn_ua = $&vrefn_ua"
+echo "vcm_ua = $&vcm_ua"
+
+* input current through the 1 kohm source resistors, in uA into each input pin
+let input_p = (v(vinp_src)-v(vinp))*1e3
+let input_n = (v(vinn_src)-v(vinn))*1e3
+meas tran vinp_avg avg input_p from=2u to=33u
+meas tran vinn_avg avg input_n from=2u to=33u
+echo "vinp_ua = $&vinp_avg"
+echo "vinn_ua = $&vinn_avg"
+
+* current into vcm during reset, over the last whole period before rst_n rises
+meas tran vcm_reset_avg avg i(vcm_src) from=0.1u to=0.4333u
+let vcm_reset_sink_ua = vcm_reset_avg*1e6
+echo "vcm_reset_sink_ua = $&vcm_reset_sink_ua"
 rusage all
 .endc
 .end

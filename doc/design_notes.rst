@@ -152,6 +152,75 @@ False operating points in the AC benches
    (``option noopiter``), which finds it at every locked corner. At ss_cold_rc_low neither bench
    finds it yet.
 
+Error model
+-----------
+
+The figures in this section come from the model, on the planted cases of its tests
+(``python3 -m pytest -s tests/test_model_*.py``, 2026-12-21), unless an entry names a bench run.
+
+Settling error that cancelled
+   The first model added the settling error as a constant to each side's output, so it reached the
+   differential residue only as the difference between the sides: with 1 mV on every side, no code
+   of 20,001 changed. Linear settling leaves a fraction of each cycle's output step, so each side's
+   output now settles from the level where the OTA starts the amplify half, by the fraction that the
+   core run reads at 150 ns. With the fraction at 1e-3 on every side, 4,960 of 16,384 sums of a test
+   record change (``tests/test_model_converter.py``).
+
+Ten frequencies that added no rank
+   A memoryless error gives the same harmonics at every coherent frequency, so the twenty training
+   records added rank only through the sample-and-hold's dynamics and the two levels: rank 27 of 44
+   free unknowns, and on a converter with planted per-pattern offsets and slopes the harmonics alone
+   recovered the coefficients only to 2.1 LSB of D. The fit now adds the continuity of the corrected
+   transfer at each edge between two patterns that meet along the input, weighted at half a record
+   length. With these rows the planted case reaches rank 44 of 44 and the coefficients come back
+   within 0.11 LSB of D (the floor fit against the known input, 0.05 LSB). The cut-off went from 1e-2
+   to 3e-3 of the largest singular value, because 1e-2 dropped two directions that the continuity
+   rows had made reliable (0.22 LSB).
+
+Pattern edges read from the last code
+   The continuity rows need the value of D at each edge to a fraction of a code. Taken as the last
+   code that a pattern reaches, each edge was up to half a code out, and the errors added up along
+   the edges to 1.5 to 2 LSB of D in the coefficients. Each edge is now read from how full the
+   pattern's last code is, against a line through its next eight codes.
+
+Floor slopes on short patterns
+   The floor fits each test record by least squares against its own input. At -12 dBFS a pattern
+   that spans two codes got a slope of -0.157, past the register's range, and the saturated slope
+   dragged that floor to 47.8 dBc. A pattern spanning fewer than 16 codes of D now keeps no slope in
+   the floor fit. The floor also fits a free gain, offset and input-slope term, because the
+   sample-and-hold delays the input by its time constant, which no memoryless correction can or
+   should undo.
+
+Test seed shared with a training record
+   The test record's noise seed was 20, which a training record also used, so the test tone was
+   scored on noise that the fit had seen. The test seed is now 100.
+
+Compensation below the uncompensated figure
+   On a near-ideal converter the fit returns tiny coefficients (c within 0.2 LSB of D, s within
+   3e-4), yet the test tone's SFDR falls from 83.5 to 74.1 dBc (the ideal converter's parameters
+   through ``fit.fit`` and ``spectrum.score``, 2026-12-21). D has one bit more than the output,
+   so every odd D is an exact half code, and a correction of a hundredth of an LSB decides which
+   way a whole pattern rounds. The floor of the basis and format shows the same loss (76.2 dBc), so
+   it is the format's and not the fit's. It is left as it is, because the rounding is the logic's
+   own, and the model prints the floor beside every score.
+
+A fit that moved the fundamental stopped the run
+   With the sub-ADC's thresholds set to ±0.5 V in the model, the fit moved a fundamental by 4.5 dB
+   and raised an error, so a model bench run on such a circuit would stop without a figure, and a
+   planted fault there could not be told from a crash. The bench now fits without that limit,
+   prints the largest move as ``fit_fundamental_move_db`` and judges it by rows of its own (at most
+   0.1 dB at every corner and sample), and the fit command still refuses such a fit.
+
+Planted faults on the threshold ladder (2026-12-21)
+   The first fault aimed at a model figure took the sub-ADC's upper tap from vrefp. Its comparator
+   then never tripped below 0.8 V, a bisection has no threshold to give, and the model bench stopped,
+   which is no catch. The lower tap taken from vrefn moved both trip points only to ±204 mV, which
+   redundancy absorbs. Both were dropped for a capacitor fault (one feedback unit of set B, p side,
+   on the sampling net), which the model reads from the array's capacitance and which takes SFDR
+   after compensation to 48.5 dBc at tt (``signoff sim signoff/laiqor.toml model --corner tt`` on a
+   patched copy). The threshold bisection now spans 0 to ±0.6 V, past the ±0.4 V that redundancy
+   absorbs, so that a threshold out of place is still read.
+
 Staircase CPU time
 ------------------
 

@@ -225,3 +225,122 @@ Review of the later parts of the plan
      - README, Bench CPU time. Neither the 4 CPU-minute line nor the 120 CPU-minutes of CI is met
        (listed in ``signoff/pending``).
 
+
+Review of the drawn core and the model's first cut
+--------------------------------------------------
+
+The drawn core, the bias, the benches and the model's first cut were read as a design review reads
+them: the Magic scripts and the layout pictures, the netlists and benches, the model's code against
+a known case from an independent behavioural converter, and a whole CI run in a fresh clone. Rows
+marked open are repaired in the work that follows the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - The model added the settling error as a constant per side, so it reached the output only as
+       the difference between the sides and cancelled: with 1 mV on every side, no code changed.
+     - Each side's output settles from the level at which the OTA starts the amplify half (its reset
+       level) and keeps a fraction of the step, taken from the settling run at that corner.
+     - ``tests/test_model_converter.py``: a fraction on every side gives a residue gain of 2(1 - eps)
+       on every cycle. The model bench reads the fraction from its core run at every corner and
+       sample (``eps_a``, ``eps_b``).
+   * - D2
+     - serious
+     - The model had one symmetric reference, put d = 0 exactly at the common mode and had no OTA
+       offset, although the flip-around does not cancel it.
+     - DAC levels for d = +1, 0 and -1 on each set and side as the switches deliver them, and the OTA
+       input offset entering through the feedback factor, each from the model bench's block runs.
+     - ``tests/test_model_converter.py``: unequal DAC levels in both sets worked by hand, and the
+       offset through the feedback factor. The model bench prints the DAC levels, the core OTA's
+       own offset and the injected charge of each set and side at every corner and sample.
+   * - D3
+     - serious
+     - Rounding to 10 bits sets a floor below the ideal quantizer, because D resolves half an output
+       LSB and corrections land on its integer grid. The first cut's scores at -3 and -12 dBFS were
+       read as the fit's fault.
+     - Beside every score the model prints the floor of the basis and format: the same record
+       compensated with coefficients fitted by least squares against the known input, quantized and
+       rounded as the logic does.
+     - The model bench's ``model.log`` and its ``sfdr_*_floor_dbc`` and ``sndr_*_floor_db`` figures;
+       ``tests/test_model_fit.py`` scores the untrained levels against the floor; the datasheet
+       gives the floor beside every score.
+   * - D4
+     - serious
+     - The ten frequencies add no rank: a fit from one bin matched the ten-bin fit, rank 27 of 44 in
+       both, so about 23 unknowns were set by the cut-off, and the only fit test scored at a training
+       level.
+     - The fit adds the continuity of the corrected transfer at each edge between two patterns that
+       meet, with each edge read to a fraction of a code, and prints its rank and cut-off.
+     - ``tests/test_model_fit.py``: per-pattern offsets and slopes planted and recovered within
+       0.11 LSB of D at rank 44 of 44, where the harmonics alone reach 2.1 LSB; the untrained
+       levels against the floor. The model bench prints the rank at every corner and sample.
+   * - D5
+     - serious
+     - The first conversion after reset samples -0.76 V, an endpoint of the fit line, so its error
+       reads 0.00 LSB by construction and the reset rows C2 and L3 measure nothing there.
+     - Open: the first conversion after reset is to sample a level inside the range.
+     - Open.
+   * - D6
+     - serious
+     - Nothing checks the drawn matching. A column of the array changed from S F F S to S F S F
+       passes LVS and every simulation, and moves the p-side Cs and Cf centroids 4.75 um apart.
+     - Open: a short test on the built layout for each set's centroids per side, the dummy ring on
+       avss, the mirrored sets and the input pair's common centroid.
+     - Open.
+   * - D7
+     - serious
+     - settle and psrr load each output with 20 fF for the sub-ADC, against about 50 to 65 fF of
+       mux hold capacitor, wiring and comparator gates, and the loop bench has no sub-ADC load.
+     - Open: the benches are to load the core with the sub-ADC that follows it.
+     - Open.
+   * - D8
+     - minor
+     - The drawn core is 0.0266 mm² against 0.02 mm², and with the bias and the decoupling the
+       macro's 0.05 mm² is nearly used before the comparators, clocks and phase drivers are drawn.
+     - Open: area figures corrected to drawn and gate areas; the OTA's redraw at the array's width is
+       left to the work that draws the remaining blocks.
+     - The datasheet's area table gives the drawn areas and the estimate for the blocks not drawn.
+   * - D9
+     - minor
+     - The power row counts only the analog macro's supplies. The sequencer's power, the reference
+       current and the current that vcm sinks in reset (160 uA at tt, 266 uA at ff_hot) were counted
+       nowhere.
+     - The datasheet gives the sequencer's power from the routed flow's power report, the reference
+       and vcm currents while converting, and the vcm current in reset.
+     - The datasheet, Power and reference currents: the staircase's pin-current figures, the
+       flow bench's ``power_slow_uw`` and ``power_fast_uw``, and the model bench's current into
+       vcm in reset (``reference_vcm_reset_ua``).
+   * - D10
+     - minor
+     - The finger-joining step drops unknown parameters without a word, the loop bench holds strap
+       capacitances copied from one extraction, nothing checks psrr's linearity, the clock wire loads
+       are light, and several labels and size comments are stale.
+     - Open.
+     - Open.
+   * - D11
+     - minor
+     - vcmi, held by 7.2 pF, falls from 0.34 V to 0.14 V at the first amplify half of the settle run
+       at ss_cold and is still recovering 1.7 us later, and nothing measures its level while
+       converting.
+     - Open: the staircase is to print vcmi's range at every corner.
+     - Open.
+   * - D12
+     - serious
+     - The routed sequencer holds the 54 coefficients twice in 1,329 flip-flops with 1,302 hold
+       multiplexers clocked at 3 MHz: 69,538 um² and 0.33 to 0.61 mW in the flow's power report.
+     - Open: clock gating of the coefficient banks with the kit's clock-gate cell.
+     - Open. The flow bench prints the sequencer's power and area (D9).
+   * - D13
+     - serious
+     - The psrr figure has not converged at ngspice's default tolerance: ss_cold read 76.8 dB signed
+       off against 67.2 dB at reltol 1e-5, and tt 66.5 dB against 61.6 dB.
+     - Open: the psrr bench is to run at a tolerance at which its figure has converged.
+     - Open. The datasheet lists the figure as not converged.

@@ -8,12 +8,34 @@ cancels those harmonics of D. This is the non-iterative basis-function calibrati
 Error Compensation in Pipeline A/D Converters (sections 3.2 to 3.4) with one constant and one slope
 per pattern of the first three decisions.
 
+A memoryless error gives the same harmonics at every coherent frequency, so the harmonics alone
+leave many directions unseen. The system therefore also asks for a continuous corrected transfer.
+The pattern index orders the patterns along the input (d1, then d2, then d3 rise with it), so two
+reached patterns that follow each other in index share an edge. On that edge the lower pattern's
+value of D (top) and the upper pattern's (bottom) belong to the same input, and
+
+    top + c_lower + s_lower top = bottom + c_upper + s_upper bottom
+
+is added as an equation, weighted by CONTINUITY_WEIGHT times the record length, which makes a
+step of one LSB of D cost as much as a harmonic of one LSB amplitude in one record. Both values
+are needed to a fraction of a code. Taken as the last code that each pattern reaches, they are
+each up to half a code out, and those errors add up along the edges to about 2 LSB of D in the
+coefficients, so each is read from how full its last code is.
+
 Two hazards shape the solution. A constant common to every c_p is DC and the harmonics cannot see
 it, and s_p = -1 on every pattern cancels the signal along with its harmonics. The sample-weighted
 means of c_p and of s_p are therefore held at zero as exact constraints, and a fit that still moves
-the fundamental of any record by more than 0.1 dB raises FitError. Patterns that no record reaches
+the fundamental of any record by more than 0.1 dB raises FitError. The model bench passes no limit
+and prints the move instead, so that a row judges it and the other figures of the run still print. Patterns that no record reaches
 have no columns and keep zero coefficients. The columns are scaled to unit norm, and singular values
 below the relative cut-off times the largest are dropped from the pseudo-inverse.
+
+The floor of the basis and format comes from the same basis fitted by least squares against the
+input that a record was made from, with the means of c_p and s_p held at given values. A free
+gain, offset and slope term of that input are fitted with it, because the sample-and-hold delays
+the input by about its time constant, and a delay is no error of the basis to correct. A pattern that spans fewer than
+FLOOR_SLOPE_SPAN codes of D in the record keeps s_p at zero, because a slope fitted over a few
+codes follows their rounding and saturates.
 """
 
 from dataclasses import dataclass
@@ -25,7 +47,10 @@ from . import compensation, converter
 TRAINING_BINS = (101, 499, 1201, 2003, 3001, 4001, 5003, 6007, 7001, 8009)
 TRAINING_LEVELS_DBFS = (-0.5, -6.0)
 HARMONICS = tuple(range(2, 21))
-RELATIVE_CUTOFF = 1e-2
+RELATIVE_CUTOFF = 3e-3
+CONTINUITY_WEIGHT = 0.5
+EDGE_CODES = 8
+FLOOR_SLOPE_SPAN = 16
 FUNDAMENTAL_LIMIT_DB = 0.1
 
 
@@ -48,15 +73,19 @@ class Fit:
     rank: int
     unknowns: int
     cutoff: float
+    relative_cutoff: float
     singular_values: np.ndarray
     fundamental_change_db: float
+    edges: int = 0
+    continuity_weight: float = 0.0
 
     def summary_lines(self):
         return [
             f"patterns reached: {self.reached.size} of {compensation.PATTERNS}",
             f"fit rank: {self.rank} of {self.unknowns} free unknowns "
             f"(54 coefficients, two mean constraints, unreached patterns held at zero)",
-            f"singular-value cut-off: {self.cutoff:.3e} ({RELATIVE_CUTOFF:g} of the largest, "
+            f"continuity equations: {self.edges} (weight {self.continuity_weight:g} of the record length)",
+            f"singular-value cut-off: {self.cutoff:.3e} ({self.relative_cutoff:g} of the largest, "
             f"{self.singular_values[0]:.3e})",
             f"largest move of a fundamental: {self.fundamental_change_db:+.4f} dB",
         ]
@@ -90,7 +119,51 @@ def basis(D, p, reached):
     return columns
 
 
-def fit(records, relative_cutoff=RELATIVE_CUTOFF):
+def edge_value(codes, extreme, inward):
+    """Value of D where a pattern ends, to a fraction of a code, from the fill of its last code.
+
+    The last code of a pattern is cut by the edge, so it holds only part of the samples that a
+    whole code there would. The whole count comes from a line through the counts of the next
+    EDGE_CODES codes inwards, evaluated at the last code. A pattern without that many whole codes
+    ends at its last code.
+    """
+    neighbours = extreme + inward * np.arange(1, EDGE_CODES + 1)
+    counts = np.array([np.count_nonzero(codes == code) for code in neighbours], dtype=float)
+    if np.count_nonzero(counts) < EDGE_CODES:
+        return float(extreme)
+    slope, intercept = np.polyfit(neighbours, counts, 1)
+    whole = slope * extreme + intercept
+    if whole <= 0:
+        return float(extreme)
+    fill = min(np.count_nonzero(codes == extreme) / whole, 1.0)
+    return extreme + inward * (0.5 - fill)
+
+
+def edges(D, p, reached):
+    """(lower, upper, top, bottom) for each pair of reached patterns adjacent along the input."""
+    rows = []
+    for lower, upper in zip(reached[:-1], reached[1:]):
+        below, above = D[p == lower], D[p == upper]
+        rows.append((lower, upper, edge_value(below, below.max(), -1), edge_value(above, above.min(), 1)))
+    return rows
+
+
+def mean_constraints(weights, unknowns):
+    """Rows that hold the weighted means of c and of s at zero, over (c, s, other unknowns)."""
+    L = weights.size
+    C = np.zeros((2, unknowns))
+    C[0, :L] = weights
+    C[1, L:2 * L] = weights
+    return C
+
+
+def null_space(C):
+    _, _, Vt = np.linalg.svd(C)
+    return Vt[C.shape[0]:].T
+
+
+def fit(records, relative_cutoff=RELATIVE_CUTOFF, continuity_weight=CONTINUITY_WEIGHT,
+        fundamental_limit_db=FUNDAMENTAL_LIMIT_DB):
     if not records:
         raise FitError("no training records")
 
@@ -100,6 +173,7 @@ def fit(records, relative_cutoff=RELATIVE_CUTOFF):
     counts = np.bincount(np.concatenate(patterns), minlength=compensation.PATTERNS)
     reached = np.flatnonzero(counts)
     L = reached.size
+    index = {pattern: position for position, pattern in enumerate(reached)}
 
     # harmonics of every basis column and of D
     rows, targets = [], []
@@ -109,6 +183,21 @@ def fit(records, relative_cutoff=RELATIVE_CUTOFF):
         Y = np.fft.rfft(D.astype(float))[bins]
         rows += [B.real, B.imag]
         targets += [-Y.real, -Y.imag]
+
+    # continuity of the corrected transfer at the edges between patterns
+    boundaries = edges(np.concatenate(sums), np.concatenate(patterns), reached)
+    weight = continuity_weight * max(D.size for D in sums)
+    if boundaries and weight > 0:
+        K = np.zeros((len(boundaries), 2 * L))
+        k = np.zeros(len(boundaries))
+        for row, (lower, upper, top, bottom) in enumerate(boundaries):
+            K[row, index[lower]] = 1.0
+            K[row, index[upper]] = -1.0
+            K[row, L + index[lower]] = top
+            K[row, L + index[upper]] = -bottom
+            k[row] = bottom - top
+        rows.append(weight * K)
+        targets.append(weight * k)
     M = np.vstack(rows)
     y = np.concatenate(targets)
 
@@ -116,13 +205,7 @@ def fit(records, relative_cutoff=RELATIVE_CUTOFF):
     scale = np.linalg.norm(M, axis=0)
     scale[scale == 0] = 1.0
     M = M / scale
-    weights = counts[reached].astype(float)
-    C = np.zeros((2, 2 * L))
-    C[0, :L] = weights
-    C[1, L:] = weights
-    C = C / scale
-    _, _, Vt = np.linalg.svd(C)
-    N = Vt[2:].T
+    N = null_space(mean_constraints(counts[reached].astype(float), 2 * L) / scale)
 
     # pseudo-inverse with a cut-off
     U, sigma, Vt = np.linalg.svd(M @ N, full_matrices=False)
@@ -144,8 +227,51 @@ def fit(records, relative_cutoff=RELATIVE_CUTOFF):
         change = 20 * np.log10(after / before)
         if abs(change) > abs(worst):
             worst = change
-    if abs(worst) > FUNDAMENTAL_LIMIT_DB:
+    if fundamental_limit_db is not None and abs(worst) > fundamental_limit_db:
         raise FitError(f"the fit moves a fundamental by {worst:+.3f} dB, more than "
-                       f"{FUNDAMENTAL_LIMIT_DB} dB")
+                       f"{fundamental_limit_db} dB")
 
-    return Fit(c, s, reached, int(keep.sum()), N.shape[1], cutoff, sigma, worst)
+    return Fit(c, s, reached, int(keep.sum()), N.shape[1], cutoff, relative_cutoff, sigma, worst,
+               len(boundaries) if weight > 0 else 0, continuity_weight)
+
+
+def floor_coefficients(d, x, slope, means=(0.0, 0.0)):
+    """Coefficients of one record fitted by least squares against the input it was made from.
+
+    means gives the sample-weighted means of c_p and s_p over the record, so that a floor can sit
+    at the same offset and slope as the coefficients it is compared with.
+    """
+    D = converter.redundant_sum(d)
+    p = compensation.pattern(d)
+    counts = np.bincount(p, minlength=compensation.PATTERNS)
+    reached = np.flatnonzero(counts)
+    L = reached.size
+
+    # D + c_p + s_p D = a x + a' x' + b, with a, a' and b free
+    G = np.vstack([basis(D, p, reached), -np.asarray(x, dtype=float), -np.asarray(slope, dtype=float),
+                   -np.ones(D.size)]).T
+    scale = np.linalg.norm(G, axis=0)
+    scale[scale == 0] = 1.0
+    G = G / scale
+    C = mean_constraints(counts[reached] / D.size, 2 * L + 3)
+    m = np.array(means, dtype=float)
+
+    # no slope where a pattern spans too few codes to define one
+    for index, pattern in enumerate(reached):
+        if np.ptp(D[p == pattern]) < FLOOR_SLOPE_SPAN:
+            row = np.zeros((1, C.shape[1]))
+            row[0, L + index] = 1.0
+            C = np.vstack([C, row])
+            m = np.append(m, 0.0)
+
+    C = C / scale
+    particular = np.linalg.pinv(C) @ m
+    N = null_space(C)
+    z, *_ = np.linalg.lstsq(G @ N, -D.astype(float) - G @ particular, rcond=None)
+    alpha = (particular + N @ z) / scale
+
+    c = np.zeros(compensation.PATTERNS)
+    s = np.zeros(compensation.PATTERNS)
+    c[reached] = alpha[:L]
+    s[reached] = alpha[L:2 * L]
+    return c, s

@@ -7,15 +7,16 @@ Record file format (plain text, one item a line, blank lines and lines starting 
 | Line | Content |
 |---|---|
 | first | the title `laiqor decision records 1` |
-| `rate HZ` | sample rate of every record |
+| `rate HZ` | sample rate of every record, a positive number |
 | `samples N` | samples in every record, a power of two |
 | `record fit BIN DBFS` | starts a training record of a coherent sine at bin BIN (odd, below N/2) |
 | `record test BIN DBFS` | starts a record that is only scored, never fitted |
 | sample line | the ten decisions d1..d10 of one sample, each -1, 0 or 1, separated by spaces |
 
 Each record line is followed by exactly N sample lines. At least one fit record and one test record
-are required. The command fits on the fit records, prints the rank and cut-off, and prints SFDR and
-SNDR of every test record before and after compensation with the quantized coefficients.
+are required, and the largest bin of every record's redundant sum (DC left out) must be the bin it
+states. The command fits on the fit records, prints the rank and cut-off, and prints SFDR and SNDR
+of every test record before and after compensation with the quantized coefficients.
 
 OUT.txt receives the 54 coefficients as signed decimal integers, one a line, in the order that the
 coefficient port loads them: pattern 0 to 26, and for each pattern c_p and then s_p. Any file error
@@ -35,6 +36,13 @@ TITLE = "laiqor decision records 1"
 
 class RecordFileError(Exception):
     pass
+
+
+def peak_bin(d):
+    """Largest bin of the spectrum of the redundant sum, DC left out."""
+    power = spectrum.power_spectrum(converter.redundant_sum(d))
+    power[0] = 0.0
+    return int(np.argmax(power))
 
 
 def parse(text):
@@ -59,6 +67,8 @@ def parse(text):
             header[key] = float(words[1]) if key == "rate" else int(words[1])
         except ValueError:
             raise RecordFileError(f"line {number}: '{words[1]}' is not a number") from None
+        if key == "rate" and not (np.isfinite(header[key]) and header[key] > 0):
+            raise RecordFileError(f"line {number}: rate {words[1]} is not a positive number")
         position += 1
     samples = header["samples"]
     if samples < 64 or samples & (samples - 1):
@@ -75,7 +85,7 @@ def parse(text):
         except ValueError:
             raise RecordFileError(f"line {number}: bad bin or level") from None
         if bin % 2 == 0 or not 0 < bin < samples // 2:
-            raise RecordFileError(f"line {number}: bin {bin} is not odd and below {samples // 2}")
+            raise RecordFileError(f"line {number}: bin {bin} is not odd and below Nyquist ({samples // 2})")
 
         block = lines[position + 1:position + 1 + samples]
         if len(block) < samples:
@@ -84,14 +94,20 @@ def parse(text):
         for (row_number, _), row in zip(block, rows):
             if len(row) != converter.DECISIONS or any(word not in ("-1", "0", "1") for word in row):
                 raise RecordFileError(f"line {row_number}: expected ten decisions of -1, 0 or 1")
-        d = np.array(rows, dtype=np.int64)
-        records[words[1]].append(Record(d, bin, level))
+        records[words[1]].append((number, Record(np.array(rows, dtype=np.int64), bin, level)))
         position += 1 + samples
+
+    # the tone of each record, once the file's structure has been read
+    for number, record in records["fit"] + records["test"]:
+        peak = peak_bin(record.d)
+        if peak != record.bin:
+            raise RecordFileError(f"line {number}: record states bin {record.bin}, but its spectral peak "
+                                  f"is at bin {peak}")
 
     for kind in records:
         if not records[kind]:
             raise RecordFileError(f"no '{kind}' record")
-    return header, records["fit"], records["test"]
+    return header, [record for _, record in records["fit"]], [record for _, record in records["test"]]
 
 
 def format_records(fit_records, test_records, rate=converter.SAMPLE_RATE):
@@ -110,7 +126,7 @@ def main(argv):
         sys.exit("usage: python3 -m model.fit_command RECORDS.txt OUT.txt")
     source, target = Path(argv[0]), Path(argv[1])
     try:
-        _, fit_records, test_records = parse(source.read_text())
+        header, fit_records, test_records = parse(source.read_text())
     except OSError as error:
         sys.exit(f"fit_command: cannot read {source}: {error.strerror}")
     except RecordFileError as error:
@@ -122,18 +138,22 @@ def main(argv):
         sys.exit(f"fit_command: fit failed: {error}")
     quantized = compensation.quantize(result.c, result.s)
 
-    print(f"{len(fit_records)} fit records, {len(test_records)} test records")
+    print(f"{len(fit_records)} fit records, {len(test_records)} test records at {header['rate']:g} Hz")
     for line in result.summary_lines():
         print(line)
     for line in quantized.saturated:
         print(f"saturated: {line}")
     for record in test_records:
         before, after = spectrum.decision_figures(record.d, record.bin, quantized)
-        print(f"test bin {record.bin} at {record.level_dbfs:g} dBFS: "
+        tone = record.bin * header["rate"] / record.d.shape[0]
+        print(f"test bin {record.bin} ({tone / 1e3:.2f} kHz) at {record.level_dbfs:g} dBFS: "
               f"SFDR {before.sfdr_dbc:.2f} -> {after.sfdr_dbc:.2f} dBc, "
               f"SNDR {before.sndr_db:.2f} -> {after.sndr_db:.2f} dB")
 
-    target.write_text("\n".join(str(value) for value in quantized.load_order()) + "\n")
+    try:
+        target.write_text("\n".join(str(value) for value in quantized.load_order()) + "\n")
+    except OSError as error:
+        sys.exit(f"fit_command: cannot write {target}: {error.strerror}")
     print(f"wrote {compensation.PATTERNS * 2} coefficients to {target}")
 
 

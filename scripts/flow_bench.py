@@ -7,7 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STA = WORK / "sta"
-ROUTE_DRC = WORK / "reports" / "sky130hd" / "laiqor_sequencer" / "base" / "5_route_drc.rpt"
+REPORTS = WORK / "reports" / "sky130hd" / "laiqor_sequencer" / "base"
+ROUTE_DRC = REPORTS / "5_route_drc.rpt"
+FINAL_REPORT = REPORTS / "6_finish.rpt"
 CORNERS = ("slow", "fast")
 
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -68,6 +70,28 @@ def design_area(text):
     return float(found[0])
 
 
+def power_by_corner(text):
+    """Total power of each corner, in watts, from the report_power section of the final report."""
+    sections = re.findall(r"^\S.* report_power\s*\n-+\s*\n(.*?)(?=^=+\s*$|\Z)", text,
+                          flags=re.MULTILINE | re.DOTALL)
+    if len(sections) != 1:
+        raise ReportError(f"report_power section found {len(sections)} times")
+    parts = re.split(r"^Corner: (\S+)\s*$", sections[0], flags=re.MULTILINE)
+    if parts[0].strip():
+        raise ReportError("report_power holds lines before its first corner")
+
+    power = {}
+    for corner, table in zip(parts[1::2], parts[2::2]):
+        totals = re.findall(r"^Total\s+" + r"\s+".join([NUMBER] * 4) + r"\s+[\d.]+%\s*$", table,
+                            flags=re.MULTILINE)
+        if len(totals) != 1 or corner in power:
+            raise ReportError(f"report_power at {corner}: total read {len(totals)} times")
+        power[corner] = float(totals[0][3])
+    if set(power) != set(CORNERS):
+        raise ReportError(f"report_power corners {sorted(power)} in place of {list(CORNERS)}")
+    return power
+
+
 def figures():
     setup = {}
     hold = {}
@@ -79,11 +103,14 @@ def figures():
 
     log = read_report(STA / "report.log")
     violations = route_drc_count(read_report(ROUTE_DRC)) + antenna_count(log)
+    power = power_by_corner(read_report(FINAL_REPORT))
     return {
         "setup_slack_ns": worst_over_corners(setup),
         "hold_slack_ns": worst_over_corners(hold),
         "route_violations": violations,
         "area_um2": design_area(log),
+        "power_slow_uw": power["slow"] * 1e6,
+        "power_fast_uw": power["fast"] * 1e6,
     }
 
 

@@ -59,3 +59,25 @@ def test_garbled_reports_fail():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow_bench.ReportError):
         flow_bench.read_report(tmp_path / "setup_slow.rpt")
+
+
+def test_power_of_each_corner_is_its_total():
+    power = flow_bench.power_by_corner(case("flow_finish.rpt"))
+    assert power["slow"] == pytest.approx(3.39e-4)
+    assert power["fast"] == pytest.approx(6.37e-4)
+
+
+def test_report_without_a_power_section_fails():
+    text = case("flow_finish.rpt").replace("finish report_power", "finish report_energy")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.power_by_corner(text)
+
+
+def test_power_of_a_missing_or_garbled_corner_fails():
+    text = case("flow_finish.rpt")
+    fast_only = text[:text.index("Corner: slow\nGroup")] + text[text.index("Corner: fast"):]
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.power_by_corner(fast_only)
+    garbled = text.replace("Total                  3.81e-04", "Total                  -nan")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.power_by_corner(garbled)
