@@ -306,22 +306,10 @@ and ``vcm`` through 10 Ohm and 2 nH a pin.
      - Date
      - Tree
    * - A
-     - ``.ci/run`` in a clean clone, which ran ``signoff run`` on each configuration
+     - ``.ci/run`` in a clean clone, which ran ``signoff run`` on each configuration (all three
+       SIGNOFF PASS); the plots are drawn from its run folders by ``make plots``
      - 2026-12-21
-     - commit 25288bf
-   * - B
-     - ``signoff sim signoff/laiqor.toml staircase --corner tt --samples 0``
-     - 2026-12-21
-     - after commit 9284973, with the staircase's pin-current measurements
-   * - C
-     - ``signoff sim signoff/laiqor.toml settle --corner C --samples 0`` and the same for
-       ``loop``, at tt, ss_cold and ff_hot
-     - 2026-12-21
-     - after commit 9284973
-   * - D
-     - ``make flow``, then ``report_power`` at each corner in the flow's final report
-     - 2026-12-21
-     - after commit 9284973
+     - commit 94f843f
    * - E
      - ``signoff sim signoff/laiqor.toml latch_hold --corner C`` (outside CI)
      - 2026-12-21
@@ -330,11 +318,7 @@ and ``vcm`` through 10 Ohm and 2 nH a pin.
      - ``python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells ...``, device
        areas summed through the schematics' hierarchy
      - 2026-12-21
-     - after commit 9284973
-   * - M
-     - the model bench at each corner and mismatch sample
-     - model run pending
-     - model run pending
+     - commit 94f843f
 
 Operating conditions
 ~~~~~~~~~~~~~~~~~~~~
@@ -458,9 +442,9 @@ Conversion
      - run A, schematic
 
 The staircase at tt (run A) reads 26, 192, 384, 493, 532, 641, 833 and 999 at -0.76, -0.5, -0.2,
--0.03, +0.03, +0.2, +0.5 and +0.76 V, and run B reads the same eight codes. The ideal transfer is
-512 + 640 V codes. The plots below are drawn by ``make plots`` from run B (staircase, tt only) and
-run C (settling and loop gain at the three corners); they read the same figures as run A.
+-0.03, +0.03, +0.2, +0.5 and +0.76 V. The ideal transfer is 512 + 640 V codes. The plots below are
+drawn from run A: the staircase at the three corners and the eight mismatch samples, with its error
+after the endpoint fit, the residue settling and the loop gain at the three corners.
 
 .. image:: laiqor_staircase.png
    :alt: staircase codes against input level with the ideal line
@@ -492,42 +476,80 @@ does. It shows what the basis and the 10-bit format allow.
      - 8 mismatch samples at tt, worst
    * - SFDR before compensation
      - 
-     - model run pending
-     - model run pending
-     - model run pending
-     - model run pending
+     - 86.7 dBc
+     - 79.1 dBc
+     - 83.7 dBc
+     - 80.0 dBc
    * - SFDR after compensation
      - 66 dBc (72 dBc stretch)
-     - model run pending
-     - model run pending
-     - model run pending
-     - model run pending
+     - 76.2 dBc
+     - 75.1 dBc
+     - 76.9 dBc
+     - 72.3 dBc
    * - SFDR floor of the basis and format
      - 
-     - model run pending
-     - model run pending
-     - model run pending
-     - model run pending
+     - 70.3 dBc
+     - 71.2 dBc
+     - 78.4 dBc
+     - 73.0 dBc
    * - SNDR before compensation
      - 
-     - model run pending
-     - model run pending
-     - model run pending
-     - model run pending
+     - 60.3 dB
+     - 60.6 dB
+     - 59.8 dB
+     - 60.2 dB
    * - SNDR after compensation
      - 56 dB
-     - model run pending
-     - model run pending
-     - model run pending
-     - model run pending
+     - 59.9 dB
+     - 60.2 dB
+     - 59.4 dB
+     - 59.1 dB
    * - SNDR floor of the basis and format
      - 
-     - model run pending
-     - model run pending
-     - model run pending
-     - model run pending
+     - 59.6 dB
+     - 59.6 dB
+     - 59.4 dB
+     - 59.5 dB
 
-Source of every cell above: run M, model.
+Source of every cell above: run A, model.
+
+Before compensation the converter already lies above the floor at every corner, and loading the
+fitted coefficients lowers SFDR by 0.7 to 14 dB over the corners and samples, though never below
+66 dBc at the test tone. The output has one bit less than the redundant sum D, so every odd D is an
+exact half code, and a correction of a hundredth of an LSB decides which way a whole pattern
+rounds. The coefficients are therefore worth loading only where the model of the corner of use
+shows SFDR before compensation below the floor.
+
+The same coefficients at levels that the fit never sees, after compensation and at the floor:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Level
+     - tt
+     - ss_cold
+     - ff_hot
+     - 8 samples at tt, after
+   * - -1 dBFS
+     - 76.1, 75.4 dBc
+     - 74.3, 77.4 dBc
+     - 76.4, 71.5 dBc
+     - 72.3 to 80.9 dBc
+   * - -3 dBFS
+     - 72.2, 71.7 dBc
+     - 72.0, 75.2 dBc
+     - 72.7, 71.8 dBc
+     - 71.6 to 76.4 dBc
+   * - -12 dBFS
+     - 64.0, 58.4 dBc
+     - 59.6, 70.7 dBc
+     - 64.4, 63.6 dBc
+     - 58.8 to 73.0 dBc
+
+Source: run A, model. At -12 dBFS the compensated SFDR lies below 66 dBc at every corner, and 11 dB
+under its floor at ss_cold, so the fit's coefficients are not those of a least-squares fit at low
+levels.
 
 .. list-table::
    :header-rows: 1
@@ -540,41 +562,62 @@ Source of every cell above: run M, model.
      - ff_hot
    * - First residue, model against transistors, referred to the input
      - 1 LSB
-     - model run pending
-     - model run pending
-     - model run pending
+     - 0.25 LSB
+     - 0.37 LSB
+     - 0.13 LSB
    * - Input-referred noise, kT/C and OTA estimate from .noise
      - 250 uV rms (budget)
-     - model run pending
-     - model run pending
-     - model run pending
+     - 246 uV
+     - 201 uV
+     - 305 uV
+   * - Share of the previous residue carried into the next (cycle-to-cycle memory)
+     - 
+     - 1.40e-3
+     - 1.36e-3
+     - 1.02e-3
 
-Source: run M; the agreement compares the model with a transistor run of the MDAC, and the noise
-is an estimate, because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+Source: run A. The agreement compares the model with a transistor run of the extracted MDAC core at
+13 inputs and decisions, each first residue after the converter's own P10, P11 and P0; over the
+mismatch samples it reads 0.06 to 0.27 LSB. The noise is an estimate, because ngspice has no
+periodic noise analysis and its devices are silent in transient, and it misses the plan's 250 uV
+budget line at ff_hot. The memory comes from the OTA's first stage, which the idle-half reset does
+not clear.
 
-The output spectrum before and after compensation at tt (``laiqor_spectrum.png``, drawn by
-``make plots`` from run M) waits for the model's run: model run pending.
+.. image:: laiqor_spectrum.png
+   :alt: model output spectrum at tt before and after compensation
 
 Input
 ~~~~~
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 13 13 13 27
 
    * - Figure
      - tt
+     - ss_cold
+     - ff_hot
      - Source
    * - Average current into ``vinp``, staircase from -0.76 to +0.76 V
      - 0.020 uA
-     - run B, extracted core and bias
+     - 0.020 uA
+     - 0.021 uA
+     - run A, extracted core and bias
    * - Average current into ``vinn``, same run
      - -0.014 uA
-     - run B, extracted core and bias
-   * - Largest source impedance for 0.5 LSB of error
-     - model run pending
-     - run M, model
+     - -0.016 uA
+     - -0.012 uA
+     - run A, extracted core and bias
+   * - Largest source resistance a side for 0.5 LSB of tracking error
+     - 22.6 kOhm
+     - 19.8 kOhm
+     - 25.9 kOhm
+     - run A, model
+
+The source resistance is the largest for which the held input's error, beyond a gain, a delay and
+an offset, stays within half an LSB both for a full-scale step from the reset level and for a
+full-scale 120 kHz sine. The source and the sampling switch charge 1 pF a side through the
+switch's measured resistance over the input range.
 
 Power and reference currents
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -601,45 +644,45 @@ source; a negative current is returned to it.
    * - ``avdd`` current
      - 
      - 275.1 uA
-     - not run
-     - not run
-     - run B
+     - 176.3 uA
+     - 487.3 uA
+     - run A
    * - ``dvdd`` current of the analog part
      - 
      - 0.18 uA
-     - not run
-     - not run
-     - run B
+     - 0.16 uA
+     - 0.28 uA
+     - run A
    * - Sequencer power, flow's default switching activity
      - 
      - 
      - 0.333 mW (slow)
      - 0.612 mW (fast)
-     - run D, routed
+     - run A, routed
    * - ``vrefp`` current
      - 
      - 10.7 uA
-     - not run
-     - not run
-     - run B
+     - 9.8 uA
+     - 11.7 uA
+     - run A
    * - ``vrefn`` current
      - 
      - -10.7 uA
-     - not run
-     - not run
-     - run B
+     - -9.8 uA
+     - -11.7 uA
+     - run A
    * - ``vcm`` current while converting
      - 
      - -0.09 uA
-     - not run
-     - not run
-     - run B
+     - -0.07 uA
+     - -0.12 uA
+     - run A
    * - Current ``vcm`` must sink in reset
      - 
      - 154 uA
-     - not run
-     - not run
-     - run B
+     - 86 uA
+     - 281 uA
+     - run A
 
 The ``vrefp`` and ``vrefn`` currents are equal and opposite, as the sub-ADC's threshold ladder
 between the two pins would draw them. The reset sink current is averaged over the last whole
@@ -680,7 +723,7 @@ Area
      - sum of the rows above but the MIM decoupling, against 0.05 mm² planned
    * - Sequencer, standard-cell area
      - 69,538 um²
-     - run D, routed, against 0.03 mm² planned
+     - run A, routed, against 0.03 mm² planned
 
 The blocks that are not drawn are estimated from their device areas (gate area, resistor bodies
 and MIM plates), which are 306 um² for the clock generator (66 transistors), 71 um² for the two
@@ -704,11 +747,11 @@ Not verified
   and C, 1.62 V, -40 C) no DC operating point in the working state is found, so the OTA gain and
   both phase margins are not measured there. The transient benches at ss_cold_rc_low run and pass,
   and the staircase reads within 0.70 LSB there.
-- The supply rejection has not converged at ngspice's default tolerance. Reruns of run A's decks
-  with reltol 1e-5 read 61.6 dB at tt, 67.25 dB at ss_cold, 64.6 dB at ff_hot and 57.0 dB on the
-  first mismatch sample (Design review, Review of the drawn core and the model's first cut, case
-  D13), against the figures above.
-  Every one is still above 50 dB.
+- The supply rejection has not converged at ngspice's default tolerance. The design review reran
+  the decks of an earlier CI run (commit 25288bf, the same circuit and bench) with reltol 1e-5 and
+  read 61.6 dB at tt, 67.25 dB at ss_cold, 64.6 dB at ff_hot and 57.0 dB on the first mismatch
+  sample (Design review, Review of the drawn core and the model's first cut, case D13), against the
+  figures above. Every one is still above 50 dB.
 - Noise is an estimate from .noise (kT/C of the samples and the OTA's noise), because ngspice has
   no periodic noise analysis and its devices are silent in transient.
 - SFDR, SNDR and the source impedance come from the error model, which is compared with
@@ -718,5 +761,9 @@ Not verified
 - The converter has been run at 3 MHz only, and the sequencer's power at tt and with the switching
   of a conversion is not reported.
 - The time from ``avdd`` reaching 90% to the first code has not been run as one simulation.
-- The ``vrefp``, ``vrefn`` and ``vcm`` currents, the input current and the reset sink current
-  have been run at tt only.
+- The model does not carry the memory that survives from one conversion into the next first
+  residue through P10 to P0 (about 0.15 mV at the OTA output at tt, inside the agreement figure).
+  Its OTA gain comes from an OTA instance of its own, and its two trip points from two sub-ADC
+  instances, each with its own mismatch draw.
+- The OTA's first stage is not reset in the idle half, which leaves the memory above. It is
+  modelled, not repaired.

@@ -155,8 +155,10 @@ False operating points in the AC benches
 Error model
 -----------
 
-The figures in this section come from the model, on the planted cases of its tests
-(``python3 -m pytest -s tests/test_model_*.py``, 2026-12-21), unless an entry names a bench run.
+The figures of the first seven entries come from the model on the planted cases of its tests
+(``python3 -m pytest -s tests/test_model_*.py``, 2026-12-21) unless they name another run. Those of
+the later entries come from the model bench's block runs on the extracted core, OTA and bias
+(``signoff sim signoff/laiqor.toml model``, 2026-12-21), which are transistor runs.
 
 Settling error that cancelled
    The first model added the settling error as a constant to each side's output, so it reached the
@@ -210,6 +212,48 @@ A fit that moved the fundamental stopped the run
    planted fault there could not be told from a crash. The bench now fits without that limit,
    prints the largest move as ``fit_fundamental_move_db`` and judges it by rows of its own (at most
    0.1 dB at every corner and sample), and the fit command still refuses such a fit.
+
+False operating points in the model's OTA run
+   The OTA run holds the inputs through inductors from the outputs, as ``ota_gain`` does. At tt the
+   level of -0.4 V, and at mismatch sample 1 four levels, solved to a state with both outputs at the
+   supply and the input pair off. The fed-back input is now clamped 0.25 V above vcmi, each level
+   starts from node sets at that level, and the run fails when an output level, output common mode
+   or input common mode is off its working state.
+
+Feedback capacitors read low at the held outputs
+   With the outputs held at vcm by the reset switches, the current through Cf was read at the vcm
+   source, but the output stage's own conductance took about a fifth of it (Cf read 424 fF at tt).
+   Cf is now the track configuration's reading (Cs and Cf both on the inputs) less Cs.
+
+OTA offset from another instance
+   The OTA run simulates an OTA of its own, whose mismatch draw is not the core's: at mismatch
+   sample 1 it read +0.98 mV while the core's residues showed about -4 mV at the OTA input. The
+   offset is now read from the core's own OTA in a DC loop closed only in the core run's operating
+   point, and the OTA run's figure is printed as ``ota_alone_offset_mv``. Reading it from two
+   amplify configurations instead (Cf alone, then Cs and Cf both in feedback) cannot work: both
+   read the same island charge, the injected charge plus the offset times the total capacitance,
+   so the two equations differ only in their finite-gain terms.
+
+Agreement cycles in the parameter run
+   The first model bench ran the agreement cycles in the same transient as the parameter cycles,
+   one level every two periods, so each first residue followed the previous level's residue
+   directly, which never happens in the converter. The agreement is now a run of its own, of the
+   same deck with the same devices and seed, so its mismatch draw is the same (the bench compares
+   the two runs' capacitor and offset readings and fails if they differ), and each level follows
+   P10, P11 and P0 as in the converter. At tt the worst agreement went from 0.57 to 0.25 LSB.
+
+Cycle-to-cycle memory
+   A zero-input amplify half with d = 0 read 1.12 mV differential after a half whose residue was
+   +0.8 V, and -1.12 mV after -0.8 V (model bench at tt, extracted core): about 1.4e-3 of the
+   previous residue, whatever the decision. Trials on scratch copies of the core run at tt traced
+   it to the OTA's first stage, whose differential output (-8.5 mV at the end of a +0.8 V residue)
+   the idle-half reset does not clear, because that reset shorts only the OTA's outputs. Shorting
+   the first-stage outputs in the idle half took the memory to 0.02 mV; resetting the summing nodes
+   alone left 0.95 mV; the references, vcm, the DAC switches and the CMFB were ruled out. How that
+   state reaches the summing-node charge is not resolved (the extracted coupling between the two is
+   2.5 fF). The circuit is unchanged. The model carries the measured share into every residue from
+   the second on, and the zero-input cycles from which the injected charge is derived follow a reset
+   or a zero residue.
 
 Planted faults on the threshold ladder (2026-12-21)
    The first fault aimed at a model figure took the sub-ADC's upper tap from vrefp. Its comparator
@@ -377,4 +421,7 @@ Out of reach on this design
    Bench CPU time), and CI over its 30-minute aim and its 120 CPU-minutes; both stay listed in
    ``signoff/pending``, with the best figure. Eleven staircase runs of about 18 CPU-minutes take
    about 200 CPU-minutes, so on a machine with two cores a whole ``.ci/run`` would take over two
-   hours.
+   hours. On the machine of a later run (2026-12-21, tree of commit 94f843f) the same
+   staircase took 310 CPU-seconds alone at ss_cold with the same time points, and a whole
+   ``.ci/run`` 137 CPU-minutes. There 0.6 of the run would be within the budget, but neither bound
+   may land, so the line stays open with the figure of that machine.

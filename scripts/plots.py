@@ -217,15 +217,19 @@ def plot_staircase(build, output):
     for name, folder in folders.items():
         levels, codes = staircase_points(read_text(folder / "run.sp"), read_text(folder / "codes.txt"))
         top.plot(levels, codes, "o", markersize=3, label=name)
-        bottom.plot(levels, codes - ideal_code(levels), "o-", markersize=3, label=name)
+        errors = staircase_post.endpoint_errors(list(levels), list(codes))
+        bottom.plot(levels, errors, "o-", markersize=3, label=name)
+    for limit in (-3, 3):
+        bottom.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
     top.set_ylabel("code")
     top.set_xlim(-0.8, 0.8)
     top.set_ylim(0, CODES)
-    top.legend(loc="upper left")
     top.set_title("Staircase, whole converter before compensation")
     bottom.set_xlim(-0.8, 0.8)
+    bottom.set_ylim(-3.5, 3.5)
     bottom.set_xlabel("differential input (V)")
-    bottom.set_ylabel("code - ideal (LSB)")
+    bottom.set_ylabel("error after endpoint fit (LSB)")
+    bottom.legend(loc="lower right", fontsize=6, ncol=4)
     save(fig, output, [relative(folder) for folder in folders.values()])
 
 

@@ -6,8 +6,10 @@ differential flip-around MDAC is reused for every cycle of a 1.5-bit-per-stage c
 ping-pong MIM capacitor sets let one set sample the residue while the other amplifies. A conversion
 takes 12 periods of a 3 MHz clock: one sample, nine residue cycles and a final decision. A
 SystemVerilog sequencer orders the cycles and adds the redundant decisions into a saturated 10-bit
-code. The MDAC core (OTA and capacitor array) and the bias are drawn in Magic, and every row that
-the specification asks for after extraction is judged on their extracted netlists.
+code, and applies a constant and a slope term for each pattern of the first three decisions from
+pin-loaded coefficients, which an error model of the converter fits. The MDAC core (OTA and
+capacitor array) and the bias are drawn in Magic, and every row that the specification asks for
+after extraction is judged on their extracted netlists. The datasheet is `doc/datasheet.rst`.
 
 ```
              vrefp vrefn vcm (bench, through the package)
@@ -39,15 +41,15 @@ the specification asks for after extraction is judged on their extracted netlist
 ## Results
 
 Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-21
-(commit 25288bf), which ran `signoff run` on each configuration: SIGNOFF OPEN for
-`signoff/laiqor.toml` (25 of 30 rows passed, the five model rows failed and are listed in
-`signoff/pending`, planted faults 2 of 2), and SIGNOFF PASS for `signoff/laiqor_mdac.toml` and
-`signoff/laiqor_bias.toml`. That clone had no shared folder beside it, so its lock check was not
-applicable; `signoff lock` passes in the work tree. Rows marked extracted come from the drawn core
-(`laiqor_mdac`, flattened with its straps and extracted by `make extracted`, which joins the fingers
-of each device), the drawn bias and the kit's gate-drive buffers, all extracted with their
-capacitance. The conversion rows run the whole converter with the core and the
-bias extracted and the clock generator, phase drivers and sub-ADC on their schematics.
+(commit 94f843f), with a read-only copy of the shared folder beside it and an empty HOME, which ran
+`signoff run` on each configuration: SIGNOFF PASS for `signoff/laiqor.toml` (32 of 32 rows, planted
+faults 3 of 3), `signoff/laiqor_mdac.toml` and `signoff/laiqor_bias.toml`. Rows marked extracted
+come from the drawn core (`laiqor_mdac`, flattened with its straps and extracted by
+`make extracted`, which joins the fingers of each device), the drawn bias and the kit's gate-drive
+buffers, all extracted with their capacitance. The conversion rows run the whole converter with the
+core and the bias extracted and the clock generator, phase drivers and sub-ADC on their schematics.
+The model rows come from the error model, whose parameters the `model` bench takes from block runs
+of the extracted core, OTA and bias and the sub-ADC's schematic at the same corner and sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -73,7 +75,13 @@ bias extracted and the clock generator, phase drivers and sub-ADC on their schem
 | Sub-ADC trip points | ±0.2 V within 50 mV | ±199.3 mV | ±199.5 mV | ±198.7 mV | schematic |
 | Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic |
 | Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1627, 0 | | | RTL |
-| Model SFDR, SNDR, agreement | 66 dBc, 56 dB, 1 LSB | not built | | | model |
+| SFDR after compensation, 119.98 kHz at -0.5 dBFS | 66 dBc (72 stretch) | 76.2 dBc | 75.1 dBc | 76.9 dBc | model |
+| SFDR after compensation, 8 mismatch samples at tt | 66 dBc | 72.3 to 81.3 dBc | | | model |
+| SNDR after compensation, 119.98 kHz at -0.5 dBFS | 56 dB | 59.9 dB | 60.2 dB | 59.4 dB | model |
+| SNDR after compensation, 8 mismatch samples at tt | 56 dB | 59.1 to 60.1 dB | | | model |
+| First residue, model against transistors, referred to the input | 1 LSB | 0.25 LSB | 0.37 LSB | 0.13 LSB | model and extracted core |
+| Largest move of a training record's fundamental by the fit | 0.1 dB | 0.005 dB | 0.006 dB | 0.006 dB | model |
+| The same, 8 mismatch samples at tt | 0.1 dB | 0.0004 to 0.012 dB | | | model |
 | Routed sequencer: worst setup and hold slack, violations | 0, 0, 0 | 157.7 ns, 0.117 ns, 0 | | | flow, slow and fast corners |
 
 The staircase at tt reads:
@@ -89,11 +97,9 @@ The staircase at tt reads:
 | +0.500 V | 833 | +0.43 LSB |
 | +0.760 V | 999 | 0.00 LSB |
 
-ff_hot reads the same eight codes, and ss_cold reads 193 at -0.5 V. Against the previous CI run
-(commit 223f0ac), every code whose redundant sum D is odd reads one higher, as the compensation
-stage now rounds halves up (Compensation stage and coefficient port, below); the circuit is
-unchanged. The rows of the specification that are not met or not
-built yet, and the parts still to come, are listed in `signoff/pending`.
+ff_hot reads the same eight codes, and ss_cold reads 193 at -0.5 V. The staircase's plot over the
+corners and samples is `doc/laiqor_staircase.png` (`make plots`). Every row of the specification is
+met; the budgets and crossed-corner results that are not are listed in `signoff/pending`.
 
 ## Reset and start-up
 
@@ -149,19 +155,87 @@ signs and full scale, at inputs of +/-0.9 V, with new sets loaded during convers
 the model's fixed point reads the same 16 codes (`tests/test_model_compensation.py`). The reset test
 checks that no output is unknown after reset with the new registers.
 
-## Error model (first cut)
+## Error model
 
-`model/` holds the converter as its equations (`converter.py`: each residue cycle with its set's
-capacitors, parasitic, injected charge, settling error and the OTA gain over the output level, the
-comparator offsets, and the sample-and-hold as an RC through the source and the switch), the
-compensation fixed point (`compensation.py`), the pseudo-inverse fit (`fit.py`, after Error
-Compensation in Pipeline A/D Converters, sections 3.2 to 3.4), the spectral figures (`spectrum.py`)
-and a command that fits records of decisions and writes the 54 coefficients in the port's order
-(`fit_command.py`). It is tested only on parameters planted in its tests: on a cubic OTA gain
-planted in `tests/test_model_fit.py` the fit took the test tone's SFDR from 63.4 to 76.5 dBc, but
-left it 3.6 and 2.9 dB worse at -3 and -12 dBFS, levels the fit never saw (run on 2026-12-21). Its
-parameters from the block benches, its noise estimate, the bench that runs it at each corner and
-sample, and the agreement sweep are not built, so the model rows stay in `signoff/pending`.
+`model/` holds the converter as its equations (`converter.py`), the compensation fixed point
+(`compensation.py`), the pseudo-inverse fit (`fit.py`, after Error Compensation in Pipeline A/D
+Converters, sections 3.2 to 3.4), the spectral scoring (`spectrum.py`), the parameters taken from
+the block runs (`blocks.py`, `parameters.py`), the agreement figure (`agreement.py`), the `model`
+bench (`bench.py`, `evaluate.py`) and the fit command (`fit_command.py`).
+
+Each residue cycle uses its set's and side's own Cs and Cf, the summing-node parasitic, the
+injected charge, the DAC levels for d = -1, 0 and +1 as the switches deliver them and the settling
+fraction at 150 ns, with the OTA's gain at its output level and its input offset through the
+feedback factor. Settling leaves a fraction of each side's output step from the OTA's reset level,
+so it acts as a gain error. Each residue from the second on also carries the share of the previous
+residue that the OTA's first stage keeps through the idle half, because the OTA's reset shorts only
+its outputs (design notes, Cycle-to-cycle memory). The sub-ADC decides with its measured trip
+points, and d1 with those of its input path. The input tracks through the 1 kOhm source and the
+sampling switch, whose resistance is taken over the input range, and noise is added as seeded
+samples of an estimate from .noise.
+
+The `model` bench runs once per corner and mismatch sample. It simulates the blocks through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the core, the OTA and the bias extracted and the
+sub-ADC and clock generator on their schematics, and takes every parameter from these runs:
+
+| Run | Deck | What the model takes from it |
+|---|---|---|
+| OTA | `benches/model_ota.sp` | gain at nine output levels over ±0.8 V, the input noise for the noise estimate |
+| switch | `benches/model_switch.sp` | sampling path resistance a side at 0.5 to 1.3 V |
+| sub-ADC | `benches/model_sub_adc.sp` | trip points of both comparators on the input and residue paths, bisected over 0 to ±0.6 V |
+| core, parameter table | `benches/model_core.sp` | Cs, Cf and summing-node parasitic of each set and side (AC at 1 kHz), the core OTA's own offset (a DC loop), DAC levels, outputs after a zero input (the injected charge), reset level, settling fraction at 150 ns, memory |
+| core, agreement table | `benches/model_core.sp` | first residues at 13 inputs and decisions, each after P10, P11 and P0 as in the converter, for the agreement figure only |
+
+The two core runs are the same deck with the same devices and seed, so they draw the same mismatch;
+the bench fails unless their capacitor and offset readings agree exactly. Nothing is typed in from
+an earlier run and nothing is cached. The fit takes 20 records (ten frequencies, -0.5 and -6 dBFS,
+16,384 samples each) and fits the 54 coefficients over harmonics 2 to 20 with the sample-weighted
+means of c_p and s_p held at zero, only the reached patterns fitted, and the continuity of the
+corrected transfer at every edge between two patterns added, at a cut-off of 3e-3 of the largest
+singular value. The coefficients are quantized as the logic holds them, and the rounded, saturated
+codes are scored at 119.98 kHz (bin 7863) on a record that the fit did not use, at -0.5 dBFS and
+again at -1, -3 and -12 dBFS, with the largest spur of any order. Beside every score stands the
+floor of the basis and format: the same record compensated with coefficients fitted by least
+squares against its known input, quantized and rounded as the logic does. The bench writes
+`model.log` (fit, scores, agreement table), `blocks.json` and the test tone's codes
+(`spectrum.txt`) into its run folder.
+
+The table gives the model's figures in the CI run of the Results section (commit 94f843f), at
+-0.5 dBFS on the test tone unless a row names another level. Before is without compensation, after
+is with the quantized coefficients, and the floor is that of the basis and format.
+
+| Figure | tt | ss_cold | ff_hot | 8 samples at tt |
+|---|---|---|---|---|
+| SFDR before, after, floor | 86.7, 76.2, 70.3 dBc | 79.1, 75.1, 71.2 dBc | 83.7, 76.9, 78.4 dBc | after 72.3 to 81.3 dBc |
+| SNDR before, after, floor | 60.3, 59.9, 59.6 dB | 60.6, 60.2, 59.6 dB | 59.8, 59.4, 59.4 dB | after 59.1 to 60.1 dB |
+| SFDR after and floor at -3 dBFS | 72.2, 71.7 dBc | 72.0, 75.2 dBc | 72.7, 71.8 dBc | after 71.6 to 76.4 dBc |
+| SFDR after and floor at -12 dBFS | 64.0, 58.4 dBc | 59.6, 70.7 dBc | 64.4, 63.6 dBc | after 58.8 to 73.0 dBc |
+| Fit rank | 44 of 44 | 44 of 44 | 44 of 44 | 44 of 44 |
+| First residue against transistors | 0.25 LSB | 0.37 LSB | 0.13 LSB | 0.06 to 0.27 LSB |
+| Noise estimate, input-referred (kT/C, OTA) | 246 uV (103, 224) | 201 uV (85, 182) | 305 uV (126, 277) | 241 to 250 uV |
+| Memory, share of the previous residue | 1.40e-3 | 1.36e-3 | 1.02e-3 | 1.21e-3 to 1.39e-3 |
+| Largest source resistance for 0.5 LSB | 22.6 kOhm | 19.8 kOhm | 25.9 kOhm | 22.6 kOhm |
+
+Before compensation the converter already lies above the floor of the compensation's format at
+every corner, so loading coefficients lowers SFDR at the test tone, by 0.7 to 14 dB over the
+corners and samples, though never below the specification's 66 dBc. D has one bit more than the output code, every odd D is an exact half code,
+and a correction of a hundredth of an LSB decides which way a whole pattern rounds (design notes,
+Compensation below the uncompensated figure). At -12 dBFS, a level the fit never sees, the
+compensated SFDR lies 11 dB under its floor at ss_cold and up to 14 dB under it over the samples,
+so the fit's coefficients are not those of a least-squares fit at low levels. Every level but
+-12 dBFS meets 66 dBc after compensation.
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in transient: the OTA's input noise from .noise through the gain-of-2 loop, sampled once a
+cycle and referred back by 2^k, with kT/C of the input and residue samples. At ff_hot it is
+305 uV against the plan's 250 uV budget line (listed in `signoff/pending`). The model does not
+represent the memory that survives from the previous conversion into the first residue through
+P10 to P0 (about 0.15 mV at the output, which the agreement figure includes), the OTA gain is
+that of an OTA instance of its own, and the high and low trip points come from two sub-ADC
+instances, each with its own mismatch draw.
+
+`python3 -m model.fit_command RECORDS.txt OUT.txt` fits coefficients to records of decisions and
+writes them in the port's load order; the record format is in the datasheet.
 
 ## Sequencer flow
 
@@ -172,7 +246,8 @@ with OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/config.mk`, `flow/constrain
 launched on the rising edge must settle within half a period (the ph1-transparent latches close
 about 4 ns after the falling edge), and those launched on the falling edge by the next rising edge
 (the ph2-transparent latches). The bench prints the worst setup and hold slack over both corners,
-the routed violations (detailed-routing DRC markers and antenna nets) and the area.
+the routed violations (detailed-routing DRC markers and antenna nets), the area and the power that
+the flow's final report gives at each corner, with the flow's default switching activity.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -180,11 +255,11 @@ the routed violations (detailed-routing DRC markers and antenna nets) and the ar
 | Worst hold slack, slow and fast corners | 0.117 ns | routed sequencer |
 | Routed violations (DRC markers and antenna nets) | 0 | routed sequencer |
 | Standard-cell area | 69,538 um2 in a 420 um square die | routed sequencer |
+| Power, slow and fast corners | 0.333 mW and 0.612 mW | routed sequencer, flow's default activity |
 
-Figures from the flow bench in `.ci/run` (commit 25288bf, 2026-12-21); `make flow` on the same
-tree just before read the same four figures and took 1035 CPU-seconds (user) and 592 s with two
-threads, nearly alone on the machine. The die's size and place in the
-macro's floorplan are not yet fixed with the analog layout.
+Figures from the flow bench in `.ci/run` (commit 94f843f, 2026-12-21). The die's size and place in
+the macro's floorplan are not yet fixed with the analog layout. The coefficient banks take most of
+the area and power (design review, D12), and their clock gating is still open.
 
 ## Layout
 
@@ -256,7 +331,7 @@ servo was clamped below the supply (design notes, False operating points) it rea
 The project needs these tools on the path: `signoff` (the sign-off command, see below), ngspice 45
 with XSPICE and the Icarus co-simulation library, xschem, Magic, Netgen, KLayout, Icarus Verilog,
 OpenROAD and Yosys with OpenROAD-flow-scripts (found through `$FLOW_HOME`), GNU make and Python 3
-with pytest and NumPy (`requirements.txt`). The SKY130 PDK is found through `$PDK_ROOT`.
+with pytest, NumPy and matplotlib (`requirements.txt`). The SKY130 PDK is found through `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
@@ -268,6 +343,9 @@ with pytest and NumPy (`requirements.txt`). The SKY130 PDK is found through `$PD
 | `make blocks` | the block benches at every corner (outside CI) |
 | `make flow` | places and routes the sequencer in `build/flow/` and times it at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossed corners, and the staircase at the two passive crossings (outside CI) |
+| `make plots` | the datasheet's plots in `doc/` (staircase, settling, loop gain, spectrum) from the run folders that `signoff run` or `signoff sim` leave in `build/signoff/`; `python3 scripts/plots.py --build DIR` reads another build |
+| `signoff sim signoff/laiqor.toml model --corner tt --samples 0` | the error model at one corner: block runs, fit, scores and agreement, about 2 CPU-minutes |
+| `python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells CELL...` | device area (gates, resistor bodies, MIM plates) through a cell's hierarchy |
 | `.ci/run` | installs what it needs, runs `make test`, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 ## Sign-off
@@ -285,82 +363,55 @@ of its locked limits:
 
 `signoff/laiqor.toml` adds rows of the project's own for the budget lines that the design review tied
 to a run (OTA gain, clock non-overlap and latch margin, comparator thresholds and decision time,
-phase-driver logic, supply rejection under mismatch). Three planted faults, patches in
+phase-driver logic, supply rejection under mismatch) and for the compensation fit's move of the
+fundamental (at most 0.1 dB at every corner and sample). Four planted faults, patches in
 `tests/faults/`, must each turn a passing item into a failing one: the bias start-up device wired to
-the wrong net in schematic and layout alike (`bias_startup` row), the idle role bits launched on the
-wrong clock edge (logic bench), and the bias start-up pull-up's gate drawn on the wrong rail (LVS of
-the drawn bias).
+the wrong net in schematic and layout alike (`bias_startup` row), one feedback unit of capacitor set
+B on the sampling net in schematic and layout alike (`model_sfdr` row, which read 48.5 dBc with it
+at tt), the idle role bits launched on the wrong clock edge (logic bench), and the bias start-up
+pull-up's gate drawn on the wrong rail (LVS of the drawn bias).
 
 ## Bench CPU time
 
-User time on the 8-core machine that runs CI, one thread a run, on 2026-12-21. The staircase was
-timed through `signoff sim signoff/laiqor.toml staircase --corner C --samples 0` (with signoff's own
-start-up and extraction). The latest staircase figure (994.8 s user and 4.8 s system, 16 min 39 s
-on the clock) was taken at ss_cold with nothing else running. The earlier staircase figures, and
-settle and psrr, were taken with the first form of the joined core netlist (total width with `nf`, design
-notes, Fingers joined), whose runs took the same time as the final form's on a 4 us window (142 s
-each). settle and psrr were timed by rerunning the run folder's deck in ngspice with the two
-staircase runs beside them, and the rest through `signoff sim` alone, before this day's changes.
+User time of one run alone, one thread a run, through `signoff sim signoff/laiqor.toml BENCH
+--corner C --samples 0` (with signoff's own start-up), on the 8-core machine that ran CI on
+2026-12-21, tree of commit 94f843f. The staircase and the model were timed at ss_cold, their slowest
+corner, and the others at tt. The staircase at ss_cold took 32,682 time points, as in the earlier
+runs on this tree, but a third of the CPU time that an earlier session's machine measured (995 s on
+the tree of commit 4d1fd97), so figures from different machines must not be compared.
 
-| Bench | CPU time | Runs in CI | Budget |
+| Bench | CPU time alone | Runs in CI | Budget |
 |---|---|---|---|
-| staircase | 995 s at ss_cold alone (final netlist, 20 ns steps, tree of commit 4d1fd97); earlier, 1046 s at ss_cold alone, 1082 s at tt and 1062 s at ff_hot two at once (first form, 5 ns steps) | 11 (3 corners, 8 samples) | 4 min, missed |
-| settle | 121 s at tt | 6 (3 corners in each of two configurations) | 1 min, missed |
-| psrr | 94 s at tt | 11 (3 corners, 8 samples) | 1 min, missed |
-| startup | 43 s | 9 (two configurations and the planted start-up fault) | 1 min |
-| comparator | 34 s | 3 | 1 min |
-| clocks | 28 s | 3 | 1 min |
-| phase_driver | 25 s | 3 | 1 min |
-| loop | 15 s | 3 | 1 min |
-| ota_gain | 4.7 s | 3 | 1 min |
-| logic | 2.2 s | 2 (with the planted logic fault) | 1 min |
-| flow | 1035 s (two threads, 592 s on the clock; `make flow`, nearly alone) | 1 | in the 120 CPU-minutes |
-| cosim | 28 s | none | 1 min |
-| latch_hold | 8.3 s | none | 1 min |
-| switch | 4.6 s | none | 1 min |
+| staircase | 310 s (ss_cold) | 11 (3 corners, 8 samples) | 4 min, missed |
+| model | 115 s (ss_cold), of which about 43 s the core's parameter run, 48 s its agreement run, 13 s the sub-ADC, 10 s the OTA and switch runs with signoff's start-up, and 1 s the model's Python | 14 (3 corners, 8 samples, and the planted capacitor fault at 3 corners) | 3 min |
+| settle | 45 s | 6 (3 corners in each of two configurations) | 1 min |
+| psrr | 33 s | 11 (3 corners, 8 samples) | 1 min |
+| startup | 27 s | 9 (two configurations and the planted start-up fault) | 1 min |
+| comparator | 24 s | 3 | 1 min |
+| clocks | 20 s | 3 | 1 min |
+| phase_driver | 16 s | 3 | 1 min |
+| loop | 10 s | 3 | 1 min |
+| ota_gain | 3.2 s | 3 | 1 min |
+| logic | 2.8 s | 2 (with the planted logic fault) | 1 min |
+| flow | 612 s on two threads, 6 min on the clock (`make flow`, with one staircase beside it) | 1 | in the 120 CPU-minutes |
 
-The core benches simulate the project's own flat extraction of the drawn core, with the fingers of
-each device joined (`make extracted`), in place of signoff's extraction with one transistor a
-finger. That took the staircase at ss_cold from 1125 to 1046 CPU-seconds (first form of the joined
-netlist). The core benches now use ngspice's KLU solver, which took settle from 161 to 121
-CPU-seconds and psrr from 135 to 94 with the same figures (first form); psrr took 103 CPU-seconds
-with KLU on the final form. The staircase takes steps of up to 20 ns between clock edges instead of 5 ns,
-which takes 5 to 6% fewer Newton iterations and read the same eight codes at the three corners.
+`.ci/run` in a clean clone of commit 94f843f, with nothing else on the machine, took 1279 s
+(21.3 minutes) after the installs and 8217 CPU-seconds (137 CPU-minutes, user and system). That
+meets the 30-minute aim on 8 cores but not the budget of 120 CPU-minutes for the whole of CI, and
+the staircase misses its 4 CPU-minute line, so both stay in `signoff/pending`. A 2-core machine
+would need about 70 minutes, inside CI's limit of 120. On eight cores or more `.ci/run` gives each
+configuration five runs more than the machine has cores, so that the eleven staircase runs start
+together; below eight it gives one run a core.
 
-The staircase runs with ngspice's trtol at 3 instead of the 1 that XSPICE devices impose. A trtol of
-3 and of 1 read the same eight codes at tt, ss_cold and ff_hot (an earlier copy of the tree, before
-the array's p and n parasitics were balanced). A trtol of 5 took about a fifth fewer Newton
-iterations, but in a whole `.ci/run` (commit 571a56b) it read 998 for the top level at tt and
-ss_cold and 494 for the fourth level of the first mismatch sample, one code from what a trtol of 3
-reads, so 3 stays.
-
-Eight copies of the first 3 us of the staircase run together took 111 to 113 CPU-seconds each
-against 97 alone, and eleven together 116 to 121 each. With four runs a core (commit d94a54c) each
-staircase run had used 20.8 CPU-minutes at 38.8 minutes and was still running, against 17.4 to 18.0
-with one or two runs at once, and the whole `.ci/run` took 2529 s (42.2
-minutes) after the installs and 311 CPU-minutes. On eight cores or more `.ci/run` now gives each
-configuration five runs more than the machine has cores, so the eleven staircase runs start
-together; below eight it gives one run a core, since the staircases then run end to end anyway. In a clean clone
-on commit 223f0ac `.ci/run` took 3149 s (52.5 minutes) after the installs and 315 CPU-minutes, but
-an OpenROAD trial outside CI used two of the eight cores for its first 35 minutes, so that time is
-no guide. The same settings with a trtol of 5 (commit 571a56b, with nothing else on the machine)
-took 2052 s (34.2 minutes) and 255 CPU-minutes, and a trtol of 3 adds about a quarter to each
-staircase.
-That is over the 30-minute aim and over the budget of 120 CPU-minutes, so a 2-core machine would
-have needed about 150 minutes then, over CI's limit of 120. The staircase is three quarters of it, and
-the attempts to shorten it are in the design notes (Staircase CPU time). The last commit of that
-work, 0d44450, passed a whole `.ci/run` in 2452 s (40.9 minutes), by the CI record kept for
-that commit. With the flow added (commit 25288bf, clean clone, nothing else on the machine) it took
-2720 s (45.3 minutes) after the installs and 334 CPU-minutes (20,043 CPU-seconds, user and system),
-so a 2-core machine would need about 170 minutes.
-
-Where the staircase's time goes was measured on 2026-12-21 (design notes, Where the time points
-go): about 170 time points at each clock edge, over a chain of about twenty stages that switch in
-turn. On the first 4 us at tt, each against the unchanged deck run beside it, ideal clock pulses in
-place of the clock generator took 25% less CPU time, and the package inductors at 1 fF in place of
-2 nH 19% less. Neither may
-land, and even both together would leave the staircase at about 600 CPU-seconds (0.6 of 995) against 240, so the
-budget is out of reach on this design and stays in `signoff/pending` with its best figure.
+The staircase's CPU time was cut by supply decoupling, a trtol of 3, leaner phase drivers, steps of
+up to 20 ns between clock edges, the core's own extraction with its fingers joined and the KLU
+solver in the core benches; a trtol of 5 moved codes by one and a clock source without breakpoints
+read wrong codes, so neither was kept. Where its time goes was measured on the first 4 us at tt
+(design notes, Where the time points go): about 170 time points at each clock edge, over a chain of
+about twenty stages that switch in turn. Ideal clock pulses in place of the clock generator took
+25% less CPU time and the package inductors at 1 fF 19% less. Neither may land, and both together
+would leave the staircase at about 0.6 of its time, still over its budget, so the line stays in
+`signoff/pending` with its best figure (design notes, Staircase CPU time).
 
 ## Layout of the tree
 
@@ -369,12 +420,12 @@ budget is out of reach on this design and stays in `signoff/pending` with its be
 | `xschem/` | leaf cells (xschem) |
 | `spice/` | levels above the leaves (hand-written SPICE) |
 | `rtl/`, `tb/` | sequencer, co-simulation wrapper, self-checking and reset benches |
-| `model/` | the error model, the compensation fixed point and its fit (Python) |
+| `model/` | the error model, its parameters from the block runs, the compensation fixed point, the fit and the `model` bench (Python) |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice decks |
 | `layout/` | Magic scripts of the drawn cells |
 | `corners/` | the crossed-corner configuration, outside CI |
-| `scripts/` | the staircase post script, the logic bench runner, the flow bench, the crossed-corner runner, the layout picture script, and the core's flat extraction with its finger-joining step |
+| `scripts/` | the staircase post script, the logic bench runner, the flow bench, the crossed-corner runner, the layout and datasheet plot scripts, the device-area count, and the core's flat extraction with its finger-joining step |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, planted faults (`faults/`), project-written inputs (`cases/`) |
-| `doc/` | design review, design notes, layout pictures |
+| `doc/` | datasheet, design review, design notes, layout pictures and the datasheet's plots |
