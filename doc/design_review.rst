@@ -51,7 +51,8 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
      - serious
      - 350 uV rms of distortion in one spur gives 63.7 dBc against the 66 dBc row.
      - Each spur 190 uV or less after compensation.
-     - ``model_sfdr`` and ``model_sfdr_mismatch`` rows (the model is not built yet).
+     - ``model_sfdr`` and ``model_sfdr_mismatch`` rows, which print the largest spur of any order
+       after compensation at every corner and sample.
    * - R6
      - serious
      - Counting each bench once, CI underestimated its CPU time by a factor of about three.
@@ -93,7 +94,9 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
      - minor
      - The noise line counted one input sample.
      - Recomputed: input kT/C 105 uV, residue samples and OTA about 120 uV, 250 uV line kept.
-     - Model noise estimate, labelled as such (the model is not built yet).
+     - The model bench's noise estimate (``noise_uv_rms_estimate``, with its kT/C and OTA parts),
+       labelled as an estimate; it reads 305 uV at ff_hot, over the 250 uV line, which stands in
+       ``signoff/pending``.
    * - S1
      - serious
      - Idle-half role bits launched on the falling edge stay latched until the new word arrives. At
@@ -109,9 +112,9 @@ that covers it. A run named here as not built yet is listed in ``signoff/pending
        cancels the signal itself. A ratio figure taken before rounding can still pass.
      - Constrain the sample-weighted means of c_p and s_p to zero, compute SFDR and SNDR from the
        rounded 10-bit output, and fail a run whose fundamental gain moves.
-     - ``model/fit.py`` holds the means at zero, states its cut-off and fails a run whose
-       fundamental moves by more than 0.1 dB (``tests/test_model_fit.py``); the model rows, which
-       need the model bench, are not built and the rule stands in the pending list.
+     - ``model/fit.py`` holds the means at zero and states its cut-off (``tests/test_model_fit.py``);
+       the model bench scores the rounded codes and prints the largest move of a fundamental, which
+       the rows ``model_fit_fundamental`` and ``model_fit_fundamental_mismatch`` hold to 0.1 dB.
    * - S3
      - serious
      - A matched circuit at zero residue, without its bias, shows almost no differential ripple, so
@@ -189,10 +192,11 @@ Review of the later parts of the plan
        pass with coefficients that are wrong where it cannot see.
      - The model includes the sample-and-hold's dynamics, fits only reached patterns, prints its
        rank, and scores the coefficients at -1, -3 and -12 dBFS.
-     - ``model/`` fits only reached patterns, prints its rank and scores the coefficients at -1,
-       -3 and -12 dBFS with the largest spur of any order (``tests/test_model_fit.py``, on a planted
-       cubic gain: 3.6 and 2.9 dB worse at -3 and -12 dBFS, so the weakness is shown, not fixed);
-       the model bench is not built yet (listed in ``signoff/pending``).
+     - The model bench fits only reached patterns, prints its rank and scores the coefficients at
+       -1, -3 and -12 dBFS with the largest spur of any order, beside the floor of D3; the fit's
+       continuity rows bring the rank to 44 of 44 (D4). At -12 dBFS the compensated SFDR still lies
+       up to 14 dB under its floor, so the weakness is measured, not removed (README, Error
+       model).
    * - L2
      - serious
      - A coefficient load during a conversion mixes old and new terms, and ties round differently in
@@ -200,8 +204,9 @@ Review of the later parts of the plan
      - Shadow set copied at the edge that starts P0 after a synchronised load-done; halves round up
        in both.
      - ``logic`` bench, which loads new sets during conversions; the model's fixed point and the
-       logic read the same 16 vectors (``tests/test_model_compensation.py`` and the logic bench);
-       a comparison over the model's own records waits for the model bench.
+       logic read the same 16 vectors (``tests/test_model_compensation.py`` and the logic bench),
+       and the same 256 samples of a model record under the model's own fitted coefficients
+       (``tests/test_model_logic.py``).
    * - L3
      - serious
      - Holding the CMFB node at the bias voltage in reset opens the common-mode loop and sends the

@@ -152,7 +152,9 @@ zero, so the conversion rows judge the converter before compensation.
 The logic bench checks the stage against the bench's own reference with coefficient sets of both
 signs and full scale, at inputs of +/-0.9 V, with new sets loaded during conversions, and then the
 16 vectors of `tests/cases/compensation_vectors.txt`, whose codes follow from the equation above;
-the model's fixed point reads the same 16 codes (`tests/test_model_compensation.py`). The reset test
+the model's fixed point reads the same 16 codes (`tests/test_model_compensation.py`), and the
+bench reads the model's own codes for 256 samples of a model record under the model's fitted
+coefficients (`tests/test_model_logic.py`). The reset test
 checks that no output is unknown after reset with the new registers.
 
 ## Error model
