@@ -105,5 +105,5 @@ flow:
 PLOTS ?= staircase settling loop spectrum
 
 .PHONY: plots
-plots:
+plots: layout-png
 	OPENBLAS_NUM_THREADS=1 python3 scripts/plots.py $(PLOTS)

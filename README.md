@@ -345,7 +345,7 @@ with pytest, NumPy and matplotlib (`requirements.txt`). The SKY130 PDK is found 
 | `make blocks` | the block benches at every corner (outside CI) |
 | `make flow` | places and routes the sequencer in `build/flow/` and times it at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossed corners, and the staircase at the two passive crossings (outside CI) |
-| `make plots` | the datasheet's plots in `doc/` (staircase, settling, loop gain, spectrum) from the run folders that `signoff run` or `signoff sim` leave in `build/signoff/`; `python3 scripts/plots.py --build DIR` reads another build |
+| `make plots` | the layout pictures, then the datasheet's plots in `doc/` (staircase, settling, loop gain, spectrum) from the run folders that `signoff run` or `signoff sim` leave in `build/signoff/`; `python3 scripts/plots.py --build DIR` reads another build |
 | `signoff sim signoff/laiqor.toml model --corner tt --samples 0` | the error model at one corner: block runs, fit, scores and agreement, about 2 CPU-minutes |
 | `python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells CELL...` | device area (gates, resistor bodies, MIM plates) through a cell's hierarchy |
 | `.ci/run` | installs what it needs, runs `make test`, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
