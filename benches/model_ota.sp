@@ -7,6 +7,7 @@ xbias avdd 0 ibias spare_sink spare_source_zero spare_source_one vcmi laiqor_bia
 xota avdd 0 inp inn outp outn vcm ibias ph1 0 cmfb_sense cmfb_ctrl 0 laiqor_ota
 vcm vcm 0 0.9
 vph1 ph1 0 {vdd}
+* load in amplify: the sampling set's 1 pF, the sub-ADC and the wiring, about 1.3 pF a side
 cload_p outp 0 1.3p
 cload_n outn 0 1.3p
 

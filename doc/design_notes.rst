@@ -242,6 +242,14 @@ Agreement cycles in the parameter run
    the two runs' capacitor and offset readings and fails if they differ), and each level follows
    P10, P11 and P0 as in the converter. At tt the worst agreement went from 0.57 to 0.25 LSB.
 
+Top-plate switch read at half its resistance
+   The model's switch run drives a test current into both summing nodes and divided the voltage by
+   twice the current, taking the top-plate switch at 149 Ohm at tt. The current splits over the p
+   and n sides, each a topcm and a topsum switch in series, so the voltage over the current is
+   already one switch (298 Ohm with the n side disconnected, a trial on a copy of the run's deck at
+   tt). The run no longer halves it, so the sampling path a side is about 150 Ohm higher than the
+   first model bench took it.
+
 Cycle-to-cycle memory
    A zero-input amplify half with d = 0 read 1.12 mV differential after a half whose residue was
    +0.8 V, and -1.12 mV after -0.8 V (model bench at tt, extracted core): about 1.4e-3 of the

@@ -646,8 +646,8 @@ def noise_estimate(spectra, caps, temperature):
     gain = spectra["response"]
     closed = np.abs(gain / (1 - beta * gain)) ** 2
     output = math.sqrt(float(np.trapezoid(spectra["input_noise"] ** 2 * closed, frequency)))
-    # each amplify's output noise is sampled once and referred back by 2^k, k from 1
-    ota = output * math.sqrt(sum(1 / 4 ** cycle for cycle in range(1, 11)))
+    # each of the nine amplify halves' output noise is sampled once and referred back by 2^k
+    ota = output * math.sqrt(sum(1 / 4 ** cycle for cycle in range(1, 10)))
     return {"ktc_v_rms": ktc, "ota_v_rms": ota, "total_v_rms": math.hypot(ktc, ota),
             "beta": float(beta), "ota_output_v_rms": output}
 

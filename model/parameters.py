@@ -139,28 +139,16 @@ def from_measurements(measured):
 
 
 def summary(parameters):
-    """Name and value of every parameter the model took, for the bench's printout."""
+    """The parameters that the model derives from the measurements, which the block figures do not
+    print already: gain in dB, the switch's range, the injected charge and the memory."""
     values = {
-        "ota_offset_mv": parameters.V_os * 1e3,
         "ota_gain_min_db": 20 * np.log10(min(parameters.gain_values)),
         "ota_gain_mid_db": 20 * np.log10(float(parameters.A(0.0))),
-        "threshold_high_mv": parameters.threshold_high * 1e3,
-        "threshold_low_mv": parameters.threshold_low * 1e3,
-        "threshold_high_first_mv": parameters.threshold_high_first * 1e3,
-        "threshold_low_first_mv": parameters.threshold_low_first * 1e3,
         "switch_max_ohm": max(parameters.switch_resistance),
         "switch_min_ohm": min(parameters.switch_resistance),
-        "noise_uv_rms_estimate": parameters.noise_v_rms * 1e6,
         "memory_ppm": parameters.memory * 1e6,
     }
     for set_name in SETS:
         for side_name, side in zip(SIDES, getattr(parameters, f"set_{set_name}")):
-            key = f"{set_name.lower()}_{side_name}"
-            values[f"cs_{key}_ff"] = side.Cs * 1e15
-            values[f"cf_{key}_ff"] = side.Cf * 1e15
-            values[f"cp_{key}_ff"] = side.Cp * 1e15
-            values[f"q_{key}_mv"] = side.q * 1e3
-            for d, level in zip((-1, 0, 1), side.dac):
-                values[f"dac_{key}_{('minus', 'zero', 'plus')[d + 1]}_mv"] = level * 1e3
-            values[f"eps_{key}"] = side.eps
+            values[f"q_{set_name.lower()}_{side_name}_mv"] = side.q * 1e3
     return values
