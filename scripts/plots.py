@@ -133,15 +133,12 @@ def read_loop(text, name):
     return frequency, data[:, 1], data[:, 3]
 
 
-def crossover(frequency, magnitude_db, phase_deg):
-    """First falling 0 dB crossing, interpolated in log frequency, and the phase margin there."""
-    for index in range(len(frequency) - 1):
-        if magnitude_db[index] >= 0 > magnitude_db[index + 1]:
-            share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
-            logs = np.log10(frequency[index:index + 2])
-            phase = phase_deg[index] + share * (phase_deg[index + 1] - phase_deg[index])
-            return 10 ** (logs[0] + share * (logs[1] - logs[0])), 180 + phase
-    raise PlotError("the loop gain never falls through 0 dB")
+def printed_figure(text, name):
+    """A figure that the bench printed once as 'name = number' in its run log."""
+    found = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise PlotError(f"run.log: {name} printed {len(found)} times")
+    return float(found[0])
 
 
 # spectrum
@@ -264,8 +261,9 @@ def plot_loop(build, output):
         frequency, magnitude, phase = read_loop(read_text(folder / "loop_differential.txt"), "loop_differential.txt")
         cm_frequency, cm_magnitude, cm_phase = read_loop(read_text(folder / "loop_common_mode.txt"),
                                                          "loop_common_mode.txt")
-        margin = crossover(frequency, magnitude, phase)[1]
-        cm_margin = crossover(cm_frequency, cm_magnitude, cm_phase)[1]
+        log = read_text(folder / "run.log")
+        margin = printed_figure(log, "phase_margin_deg")
+        cm_margin = printed_figure(log, "cm_phase_margin_deg")
         line, = top.semilogx(frequency, magnitude, label=f"{name} differential, {margin:.1f} deg")
         top.semilogx(cm_frequency, cm_magnitude, "--", color=line.get_color(),
                      label=f"{name} common mode, {cm_margin:.1f} deg")

@@ -59,21 +59,17 @@ def test_settling_deck_without_its_measure_fails():
         plots.settle_instants(deck)
 
 
-def test_loop_crossover_and_margin():
-    frequency, magnitude, phase = plots.read_loop(case("plots_loop.txt"), "plots_loop.txt")
-    fine = np.logspace(7, 8, 200001)
-    gain = np.abs(1000 / ((1 + 1j * fine / 2e4) * (1 + 1j * fine / 4e7)))
-    expected = fine[np.argmin(np.abs(gain - 1))]
-    expected_margin = 180 - math.degrees(math.atan(expected / 2e4) + math.atan(expected / 4e7))
-    found, margin = plots.crossover(frequency, magnitude, phase)
-    assert found == pytest.approx(expected, rel=0.01)
-    assert margin == pytest.approx(expected_margin, abs=0.3)
+def test_loop_margins_are_the_benchs_own():
+    log = case("plots_loop_run.log")
+    assert plots.printed_figure(log, "phase_margin_deg") == pytest.approx(68.8768)
+    assert plots.printed_figure(log, "cm_phase_margin_deg") == pytest.approx(61.1422)
 
 
-def test_loop_that_never_crosses_fails():
-    frequency, magnitude, phase = plots.read_loop(case("plots_loop.txt"), "plots_loop.txt")
+@pytest.mark.parametrize("text", ["crossover_hz = 2e7\n", "phase_margin_deg = 60\nphase_margin_deg = 61\n",
+                                  "phase_margin_deg = sixty\n"])
+def test_missing_twice_or_garbled_margin_fails(text):
     with pytest.raises(plots.PlotError):
-        plots.crossover(frequency, magnitude + 100, phase)
+        plots.printed_figure(text, "phase_margin_deg")
 
 
 def test_loop_with_swapped_columns_fails():
@@ -138,7 +134,8 @@ def test_missing_runs_fail_and_draw_nothing(tmp_path, capsys):
 
 def test_plot_is_small_and_names_its_script(tmp_path):
     make_runs(tmp_path, "loop", ["tt"], {"loop_differential.txt": "plots_loop.txt",
-                                         "loop_common_mode.txt": "plots_loop.txt"})
+                                         "loop_common_mode.txt": "plots_loop.txt",
+                                         "run.log": "plots_loop_run.log"})
     assert plots.main(["loop", "--build", str(tmp_path), "--out", str(tmp_path / "doc")]) == 0
     from PIL import Image
     path = tmp_path / "doc" / "laiqor_loop.png"
