@@ -310,6 +310,11 @@ and ``vcm`` through 10 Ohm and 2 nH a pin.
        SIGNOFF PASS); the plots are drawn from its run folders by ``make plots``
      - 2026-12-21
      - commit 94f843f
+   * - M
+     - ``signoff sim signoff/laiqor.toml model --corner C --samples 0`` at each corner, and with
+       ``--corner tt --samples 8``; the spectrum plot is drawn from its tt folder by ``make plots``
+     - 2026-12-21
+     - commit 2fc6228, whose model bench reads the top-plate switch at its whole resistance
    * - E
      - ``signoff sim signoff/laiqor.toml latch_hold --corner C`` (outside CI)
      - 2026-12-21
@@ -476,46 +481,46 @@ does. It shows what the basis and the 10-bit format allow.
      - 8 mismatch samples at tt, worst
    * - SFDR before compensation
      - 
-     - 86.7 dBc
-     - 79.1 dBc
-     - 83.7 dBc
-     - 80.0 dBc
+     - 86.6 dBc
+     - 79.0 dBc
+     - 83.4 dBc
+     - 79.9 dBc
    * - SFDR after compensation
      - 66 dBc (72 dBc stretch)
-     - 76.2 dBc
-     - 75.1 dBc
+     - 77.1 dBc
+     - 75.2 dBc
      - 76.9 dBc
-     - 72.3 dBc
+     - 72.5 dBc
    * - SFDR floor of the basis and format
      - 
-     - 70.3 dBc
-     - 71.2 dBc
-     - 78.4 dBc
-     - 73.0 dBc
+     - 69.7 dBc
+     - 79.0 dBc
+     - 79.0 dBc
+     - 72.5 dBc
    * - SNDR before compensation
      - 
      - 60.3 dB
-     - 60.6 dB
+     - 60.7 dB
      - 59.8 dB
-     - 60.2 dB
+     - 60.25 dB
    * - SNDR after compensation
      - 56 dB
      - 59.9 dB
      - 60.2 dB
      - 59.4 dB
-     - 59.1 dB
+     - 58.7 dB
    * - SNDR floor of the basis and format
      - 
      - 59.6 dB
-     - 59.6 dB
+     - 60.7 dB
      - 59.4 dB
      - 59.5 dB
 
-Source of every cell above: run A, model.
+Source of every cell above: run M, model.
 
-Before compensation the converter already lies above the floor at every corner, and loading the
-fitted coefficients lowers SFDR by 0.7 to 14 dB over the corners and samples, though never below
-66 dBc at the test tone. The output has one bit less than the redundant sum D, so every odd D is an
+Before compensation the converter already lies at or above the floor at every corner, and loading
+the fitted coefficients lowers SFDR by 1.5 to 14.5 dB over the corners and samples, though never
+below 66 dBc at the test tone. The output has one bit less than the redundant sum D, so every odd D is an
 exact half code, and a correction of a hundredth of an LSB decides which way a whole pattern
 rounds. The coefficients are therefore worth loading only where the model of the corner of use
 shows SFDR before compensation below the floor.
@@ -532,24 +537,24 @@ The same coefficients at levels that the fit never sees, after compensation and 
      - ff_hot
      - 8 samples at tt, after
    * - -1 dBFS
-     - 76.1, 75.4 dBc
-     - 74.3, 77.4 dBc
-     - 76.4, 71.5 dBc
-     - 72.3 to 80.9 dBc
+     - 75.6, 73.0 dBc
+     - 74.0, 70.6 dBc
+     - 76.4, 69.5 dBc
+     - 70.3 to 80.4 dBc
    * - -3 dBFS
-     - 72.2, 71.7 dBc
-     - 72.0, 75.2 dBc
-     - 72.7, 71.8 dBc
-     - 71.6 to 76.4 dBc
+     - 71.5, 72.0 dBc
+     - 70.1, 83.4 dBc
+     - 72.8, 68.9 dBc
+     - 70.2 to 76.4 dBc
    * - -12 dBFS
-     - 64.0, 58.4 dBc
-     - 59.6, 70.7 dBc
-     - 64.4, 63.6 dBc
-     - 58.8 to 73.0 dBc
+     - 62.7, 70.5 dBc
+     - 70.9, 70.3 dBc
+     - 64.3, 60.9 dBc
+     - 59.4 to 72.9 dBc
 
-Source: run A, model. At -12 dBFS the compensated SFDR lies below 66 dBc at every corner, and 11 dB
-under its floor at ss_cold, so the fit's coefficients are not those of a least-squares fit at low
-levels.
+Source: run M, model. At -12 dBFS the compensated SFDR lies below 66 dBc at tt, at ff_hot and on
+seven of the eight samples, and 7.8 dB under its floor at tt, so the fit's coefficients are not
+those of a least-squares fit at low levels.
 
 .. list-table::
    :header-rows: 1
@@ -576,7 +581,7 @@ levels.
      - 1.36e-3
      - 1.02e-3
 
-Source: run A. The agreement compares the model with a transistor run of the extracted MDAC core at
+Source: run M. The agreement compares the model with a transistor run of the extracted MDAC core at
 13 inputs and decisions, each first residue after the converter's own P10, P11 and P0; over the
 mismatch samples it reads 0.06 to 0.27 LSB. The noise is an estimate, because ngspice has no
 periodic noise analysis and its devices are silent in transient, and it misses the plan's 250 uV
@@ -609,10 +614,10 @@ Input
      - -0.012 uA
      - run A, extracted core and bias
    * - Largest source resistance a side for 0.5 LSB of tracking error
-     - 22.6 kOhm
-     - 19.8 kOhm
-     - 25.9 kOhm
-     - run A, model
+     - 22.45 kOhm
+     - 19.57 kOhm
+     - 25.75 kOhm
+     - run M, model
 
 The source resistance is the largest for which the held input's error, beyond a gain, a delay and
 an offset, stays within half an LSB both for a full-scale step from the reset level and for a

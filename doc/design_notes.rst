@@ -269,8 +269,8 @@ Planted faults on the threshold ladder (2026-12-21)
    which is no catch. The lower tap taken from vrefn moved both trip points only to ±204 mV, which
    redundancy absorbs. Both were dropped for a capacitor fault (one feedback unit of set B, p side,
    on the sampling net), which the model reads from the array's capacitance and which takes SFDR
-   after compensation to 48.5 dBc at tt (``signoff sim signoff/laiqor.toml model --corner tt`` on a
-   patched copy). The threshold bisection now spans 0 to ±0.6 V, past the ±0.4 V that redundancy
+   after compensation to 48.4 dBc at tt (``signoff sim signoff/laiqor.toml model --corner tt`` on a
+   patched copy of commit 2fc6228). The threshold bisection now spans 0 to ±0.6 V, past the ±0.4 V that redundancy
    absorbs, so that a threshold out of place is still read.
 
 Staircase CPU time

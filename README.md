@@ -49,7 +49,10 @@ come from the drawn core (`laiqor_mdac`, flattened with its straps and extracted
 buffers, all extracted with their capacitance. The conversion rows run the whole converter with the
 core and the bias extracted and the clock generator, phase drivers and sub-ADC on their schematics.
 The model rows come from the error model, whose parameters the `model` bench takes from block runs
-of the extracted core, OTA and bias and the sub-ADC's schematic at the same corner and sample.
+of the extracted core, OTA and bias and the sub-ADC's schematic at the same corner and sample. They
+were taken again after a fix to the model's switch run (design notes, Top-plate switch read at half
+its resistance), with `signoff sim signoff/laiqor.toml model` at each corner and over the 8 samples
+on the tree of commit 2fc6228, which changes only the model bench's files against 94f843f.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -75,10 +78,10 @@ of the extracted core, OTA and bias and the sub-ADC's schematic at the same corn
 | Sub-ADC trip points | ±0.2 V within 50 mV | ±199.3 mV | ±199.5 mV | ±198.7 mV | schematic |
 | Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic |
 | Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1627, 0 | | | RTL |
-| SFDR after compensation, 119.98 kHz at -0.5 dBFS | 66 dBc (72 stretch) | 76.2 dBc | 75.1 dBc | 76.9 dBc | model |
-| SFDR after compensation, 8 mismatch samples at tt | 66 dBc | 72.3 to 81.3 dBc | | | model |
+| SFDR after compensation, 119.98 kHz at -0.5 dBFS | 66 dBc (72 stretch) | 77.1 dBc | 75.2 dBc | 76.9 dBc | model |
+| SFDR after compensation, 8 mismatch samples at tt | 66 dBc | 72.5 to 81.1 dBc | | | model |
 | SNDR after compensation, 119.98 kHz at -0.5 dBFS | 56 dB | 59.9 dB | 60.2 dB | 59.4 dB | model |
-| SNDR after compensation, 8 mismatch samples at tt | 56 dB | 59.1 to 60.1 dB | | | model |
+| SNDR after compensation, 8 mismatch samples at tt | 56 dB | 58.7 to 60.1 dB | | | model |
 | First residue, model against transistors, referred to the input | 1 LSB | 0.25 LSB | 0.37 LSB | 0.13 LSB | model and extracted core |
 | Largest move of a training record's fundamental by the fit | 0.1 dB | 0.005 dB | 0.006 dB | 0.006 dB | model |
 | The same, 8 mismatch samples at tt | 0.1 dB | 0.0004 to 0.012 dB | | | model |
@@ -202,30 +205,31 @@ squares against its known input, quantized and rounded as the logic does. The be
 `model.log` (fit, scores, agreement table), `blocks.json` and the test tone's codes
 (`spectrum.txt`) into its run folder.
 
-The table gives the model's figures in the CI run of the Results section (commit 94f843f), at
--0.5 dBFS on the test tone unless a row names another level. Before is without compensation, after
+The table gives the model's figures from `signoff sim signoff/laiqor.toml model` at each corner and
+over the 8 samples (tree of commit 2fc6228, 2026-12-21), at -0.5 dBFS on the test tone unless a row
+names another level. Before is without compensation, after
 is with the quantized coefficients, and the floor is that of the basis and format.
 
 | Figure | tt | ss_cold | ff_hot | 8 samples at tt |
 |---|---|---|---|---|
-| SFDR before, after, floor | 86.7, 76.2, 70.3 dBc | 79.1, 75.1, 71.2 dBc | 83.7, 76.9, 78.4 dBc | after 72.3 to 81.3 dBc |
-| SNDR before, after, floor | 60.3, 59.9, 59.6 dB | 60.6, 60.2, 59.6 dB | 59.8, 59.4, 59.4 dB | after 59.1 to 60.1 dB |
-| SFDR after and floor at -3 dBFS | 72.2, 71.7 dBc | 72.0, 75.2 dBc | 72.7, 71.8 dBc | after 71.6 to 76.4 dBc |
-| SFDR after and floor at -12 dBFS | 64.0, 58.4 dBc | 59.6, 70.7 dBc | 64.4, 63.6 dBc | after 58.8 to 73.0 dBc |
+| SFDR before, after, floor | 86.6, 77.1, 69.7 dBc | 79.0, 75.2, 79.0 dBc | 83.4, 76.9, 79.0 dBc | after 72.5 to 81.1 dBc |
+| SNDR before, after, floor | 60.3, 59.9, 59.6 dB | 60.7, 60.2, 60.7 dB | 59.8, 59.4, 59.4 dB | after 58.7 to 60.1 dB |
+| SFDR after and floor at -3 dBFS | 71.5, 72.0 dBc | 70.1, 83.4 dBc | 72.8, 68.9 dBc | after 70.2 to 76.4 dBc |
+| SFDR after and floor at -12 dBFS | 62.7, 70.5 dBc | 70.9, 70.3 dBc | 64.3, 60.9 dBc | after 59.4 to 72.9 dBc |
 | Fit rank | 44 of 44 | 44 of 44 | 44 of 44 | 44 of 44 |
 | First residue against transistors | 0.25 LSB | 0.37 LSB | 0.13 LSB | 0.06 to 0.27 LSB |
 | Noise estimate, input-referred (kT/C, OTA) | 246 uV (103, 224) | 201 uV (85, 182) | 305 uV (126, 277) | 241 to 250 uV |
 | Memory, share of the previous residue | 1.40e-3 | 1.36e-3 | 1.02e-3 | 1.21e-3 to 1.39e-3 |
-| Largest source resistance for 0.5 LSB | 22.6 kOhm | 19.8 kOhm | 25.9 kOhm | 22.6 kOhm |
+| Largest source resistance for 0.5 LSB | 22.45 kOhm | 19.57 kOhm | 25.75 kOhm | 22.44 to 22.45 kOhm |
 
-Before compensation the converter already lies above the floor of the compensation's format at
-every corner, so loading coefficients lowers SFDR at the test tone, by 0.7 to 14 dB over the
+Before compensation the converter already lies at or above the floor of the compensation's format
+at every corner, so loading coefficients lowers SFDR at the test tone, by 1.5 to 14.5 dB over the
 corners and samples, though never below the specification's 66 dBc. D has one bit more than the output code, every odd D is an exact half code,
 and a correction of a hundredth of an LSB decides which way a whole pattern rounds (design notes,
 Compensation below the uncompensated figure). At -12 dBFS, a level the fit never sees, the
-compensated SFDR lies 11 dB under its floor at ss_cold and up to 14 dB under it over the samples,
-so the fit's coefficients are not those of a least-squares fit at low levels. Every level but
--12 dBFS meets 66 dBc after compensation.
+compensated SFDR lies 7.8 dB under its floor at tt, so the fit's coefficients are not those of a
+least-squares fit at low levels, and it reads below 66 dBc at tt, at ff_hot and on seven of the eight
+samples. Every other level meets 66 dBc after compensation.
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient: the OTA's input noise from .noise through the gain-of-2 loop, sampled once a
@@ -369,8 +373,8 @@ phase-driver logic, supply rejection under mismatch) and for the compensation fi
 fundamental (at most 0.1 dB at every corner and sample). Four planted faults, patches in
 `tests/faults/`, must each turn a passing item into a failing one: the bias start-up device wired to
 the wrong net in schematic and layout alike (`bias_startup` row), one feedback unit of capacitor set
-B on the sampling net in schematic and layout alike (`model_sfdr` row, which read 48.5 dBc with it
-at tt), the idle role bits launched on the wrong clock edge (logic bench), and the bias start-up
+B on the sampling net in schematic and layout alike (`model_sfdr` row, which read 48.4 dBc with it
+at tt on a patched copy of commit 2fc6228), the idle role bits launched on the wrong clock edge (logic bench), and the bias start-up
 pull-up's gate drawn on the wrong rail (LVS of the drawn bias).
 
 ## Bench CPU time
