@@ -43,12 +43,25 @@ build/extracted/%.spice: build/layout/%.gds scripts/extract_flat.tcl scripts/fol
 	@test -s build/extracted/$*.fingers.spice
 	python3 scripts/fold_fingers.py $* build/extracted/$*.fingers.spice $@
 
+# the straps between the core's two leaves, for the loop bench, which joins the leaves itself:
+# the core's flat extraction less those of its leaves, each made by the rule above
+STRAPS := build/extracted/laiqor_mdac_straps.spice
+STRAP_LEAVES := laiqor_ota laiqor_mdac_array
+
+extracted: $(STRAPS)
+
+$(STRAPS): scripts/strap_caps.py spice/laiqor_mdac.spice $(EXTRACTED) \
+	    $(foreach leaf,$(STRAP_LEAVES),build/xschem/$(leaf).spice build/extracted/$(leaf).spice)
+	python3 scripts/strap_caps.py spice/laiqor_mdac.spice $(EXTRACTED) $@ \
+	    $(foreach leaf,$(STRAP_LEAVES),build/xschem/$(leaf).spice build/extracted/$(leaf).spice)
+	@test -s $@
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-SEQUENCER_RTL := rtl/laiqor_sequencer.sv
+SEQUENCER_RTL := rtl/laiqor_clock_gate.sv rtl/laiqor_sequencer.sv
 
 rtl: build/rtl/laiqor_cosim.vvp build/rtl/laiqor_sequencer_tb.vvp build/rtl/laiqor_reset_tb.vvp
 

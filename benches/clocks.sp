@@ -1,17 +1,35 @@
-laiqor clock generator with both phase drivers and the sub-ADC as load
+laiqor clock generator with both phase drivers, loaded by the MDAC core and the sub-ADC
 
+.include $ROOT/spice/laiqor_mdac.spice
 .include $ROOT/spice/laiqor_sub_adc.spice
-.option num_threads=1
+.option num_threads=1 klu
 .csparam half={vdd/2}
 
-* supplies, references and sub-ADC inputs
+* supplies, with the core and bias on their own source to keep them out of supply_ua
 vavdd avdd 0 {vdd}
-vrefp vrefp 0 1.3
-vrefn vrefn 0 0.5
-vinp vinp 0 1.0
-vinn vinn 0 0.8
-voutp outp 0 0.85
-voutn outn 0 0.95
+vcore avdd_core 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+xbias avdd_core 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bias
+
+* references and vcm through the package, decoupled on chip
+vrefp_source vrefp_pin 0 1.3
+rrefp vrefp_pin vrefp_pkg 10
+lrefp vrefp_pkg vrefp 2n
+xdecouple_p vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+vrefn_source vrefn_pin 0 0.5
+rrefn vrefn_pin vrefn_pkg 10
+lrefn vrefn_pkg vrefn 2n
+xdecouple_n vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+vcm_source vcm_pin 0 0.9
+rcm vcm_pin vcm_pkg 10
+lcm vcm_pkg vcm 2n
+xdecouple_cm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+
+* input near mid-scale through 1 kOhm
+vinp_source vinp_pin 0 0.95
+rinp vinp_pin vinp 1k
+vinn_source vinn_pin 0 0.85
+rinn vinn_pin vinn 1k
 
 * bench clock, 3 MHz through 100 ohm
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 165.667n 333.333n)
@@ -34,61 +52,37 @@ rrole_b3 0 b_role3 1k
 rrole_b4 role_high b_role4 1k
 rsel 0 cmp_sel 1k
 
+* converter reset released before the first amplify half
+vrst rst_source 0 pwl(0 {vdd} 160n {vdd} 160.5n 0)
+rrst rst_source rst_in 200
+xdrive_rst rst_in 0 0 avdd_core avdd_core rst sky130_fd_sc_hd__buf_2
+
+* as in the converter, set b has no OTA reset to drive and its input is held low
 xdriver_a avdd 0 ph1 ph1e ph2 ph2e a_role0 a_role1 a_role2 a_role3 a_role4 dhi dlo ota_rst
 + a_topcm a_topsum a_vin a_vin_b a_csout a_csout_b a_cfout a_cfout_b a_dacp a_dacp_b a_dacz a_dacz_b
 + a_dacm a_dacm_b a_rst a_rst_b a_otarst a_otarst_b laiqor_phase_driver
-xdriver_b avdd 0 ph1 ph1e ph2 ph2e b_role0 b_role1 b_role2 b_role3 b_role4 dhi dlo ota_rst
+xdriver_b avdd 0 ph1 ph1e ph2 ph2e b_role0 b_role1 b_role2 b_role3 b_role4 dhi dlo 0
 + b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b b_dacp b_dacp_b b_dacz b_dacz_b
-+ b_dacm b_dacm_b b_rst b_rst_b b_otarst b_otarst_b laiqor_phase_driver
++ b_dacm b_dacm_b b_rst b_rst_b b_otarst_unused b_otarst_unused_b laiqor_phase_driver
+
+* the core on every gate net, and its OTA's CMFB switches on the phases
+xmdac avdd_core 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
++ a_topcm a_topsum a_vin a_vin_b a_csout a_csout_b a_cfout a_cfout_b
++ a_dacp a_dacp_b a_dacz a_dacz_b a_dacm a_dacm_b a_rst a_rst_b
++ b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b
++ b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b
++ a_otarst a_otarst_b ibias ph1 ph2 rst laiqor_mdac
 
 xsub avdd 0 vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
 
-* switch gates of the array, about 150 fF a net
-xl1 a_topcm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl2 a_topsum 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl3 a_vin 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl4 a_vin_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl5 a_csout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl6 a_csout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl7 a_cfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl8 a_cfout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl9 a_dacp 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl10 a_dacp_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl11 a_dacz 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl12 a_dacz_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl13 a_dacm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl14 a_dacm_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl15 a_rst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl16 a_rst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl17 a_otarst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl18 a_otarst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl19 b_topcm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl20 b_topsum 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl21 b_vin 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl22 b_vin_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl23 b_csout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl24 b_csout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl25 b_cfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl26 b_cfout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl27 b_dacp 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl28 b_dacp_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl29 b_dacz 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl30 b_dacz_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl31 b_dacm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl32 b_dacm_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl33 b_rst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl34 b_rst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl35 b_otarst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xl36 b_otarst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-
-* switched-capacitor CMFB switches of the OTA
-xl37 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 m=1
-xl38 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 m=1
-
+* decisions to the sequencer on the logic supply
+xbuffer_hi dhi 0 0 dvdd dvdd dhi_out sky130_fd_sc_hd__buf_2
+xbuffer_lo dlo 0 0 dvdd dvdd dlo_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
 save ph1 ph1e ph2 ph2e strobe b_topcm a_topcm a_topsum a_cfout a_rst xdriver_a.ph1_b xdriver_a.ph2_b i(vavdd)
+save outp outn
 tran 0.2n 900n
 
 * edges of the third period, idle half first
@@ -118,6 +112,12 @@ meas tran topcm_fall when v(a_topcm)=$&half fall=1 td=600n > /dev/null
 meas tran topsum_rise when v(a_topsum)=$&half rise=1 td=600n > /dev/null
 meas tran rst_fall when v(a_rst)=$&half fall=1 td=600n > /dev/null
 meas tran cfout_rise when v(a_cfout)=$&half rise=1 td=600n > /dev/null
+
+* core outputs late in the third amplify half
+meas tran core_outp find v(outp) at=845n > /dev/null
+meas tran core_outn find v(outn) at=845n > /dev/null
+let core_cm = (core_outp + core_outn)/2
+let core_residue = core_outp - core_outn
 
 * supply over one period
 meas tran supply avg i(vavdd) from=353.333n to=686.667n > /dev/null
@@ -153,6 +153,8 @@ echo latch_margin_ns = $&latch_margin
 echo amplify_ns = $&amplify
 echo gate_nonoverlap_ns = $&gate_gap
 echo supply_ua = $&supply_ua
+echo core_cm_v = $&core_cm
+echo core_residue_v = $&core_residue
 .endc
 
 .end

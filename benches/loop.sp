@@ -1,5 +1,7 @@
 OTA differential and common-mode loop gain in the amplify phase
 .option num_threads=1
+.include $ROOT/spice/laiqor_sub_adc.spice
+.include $ROOT/build/extracted/laiqor_mdac_straps.spice
 
 vsupply avdd 0 {vdd}
 xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bias
@@ -36,14 +38,21 @@ xarray avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
 + gate_off gate_on laiqor_mdac_array
 xota avdd 0 sump sumn driven_p driven_n vcm ibias gate_on gate_off sense control gate_off laiqor_ota
 
-* Straps between the OTA and the array, as laiqor_mdac's extraction gives them beyond its two leaves.
-* The loop is broken between the leaves, so the flattened core can't be used here.
-cstrap_sum sump sumn 0.40f
-cstrap_sump sump 0 0.55f
-cstrap_sumn sumn 0 0.38f
-cstrap_vcmi sump vcmi 0.10f
-cstrap_outp outp 0 0.10f
-cstrap_outn outn 0 0.08f
+* Straps between the OTA and the array, the core's extraction less its two leaves' (make extracted).
+* The loop is broken between the leaves, so the flattened core can't be used here. The straps of
+* the outputs and of cmfb sit on the network's side of each probe.
+xstraps avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
++ gate_off gate_on gate_off gate_on gate_off gate_on gate_on gate_off
++ gate_off gate_on gate_on gate_off gate_off gate_on gate_off gate_on
++ gate_on gate_off gate_off gate_on gate_on gate_off gate_on gate_off
++ gate_off gate_on gate_off gate_on gate_off gate_on gate_off gate_on
++ gate_off gate_on ibias gate_on gate_off gate_off sense laiqor_mdac_straps
+
+* The sub-ADC as it is in amplify: mux tracking the outputs (cmp_sel low), comparators not strobed.
+* Its ph2 is held high to keep the select latch transparent, because with static phases a closed
+* latch holds whatever level the operating point leaves on it; ph2 reaches nothing else in it.
+xsub_adc avdd 0 vinp vinn outp outn vrefp vrefn gate_on gate_on gate_off gate_off sub_dhi sub_dlo
++ laiqor_sub_adc
 
 * differential probe between the OTA outputs (driven) and the array (outp, outn)
 vprobe_p outp driven_p dc 0 ac 0.5
@@ -83,6 +92,13 @@ if abs(out_cm - v(vcm)) gt 0.05
   set working = 0
 end
 if abs(sum_cm - v(vcmi)) gt 0.05
+  set working = 0
+end
+let mux_out = v(xsub_adc.xmux.track_out)
+let mux_in = v(xsub_adc.xmux.track_in)
+echo "mux_track_out_v = $&mux_out"
+echo "mux_track_in_v = $&mux_in"
+if mux_out lt 0.9*v(avdd) or mux_in gt 0.1*v(avdd)
   set working = 0
 end
 

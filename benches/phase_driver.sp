@@ -1,11 +1,41 @@
-laiqor phase drivers against their gate equations, clocked by the clock generator
+laiqor phase drivers against their gate equations, clocked by the clock generator and loaded by the core
 
-.option num_threads=1
+.include $ROOT/spice/laiqor_mdac.spice
+.include $ROOT/spice/laiqor_sub_adc.spice
+.option num_threads=1 klu
 .csparam half={vdd/2}
 .csparam low={0.1*vdd}
 .csparam high={0.9*vdd}
 
+* supplies and bias
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bias
+
+* references and vcm through the package, decoupled on chip
+vrefp_source vrefp_pin 0 1.3
+rrefp vrefp_pin vrefp_pkg 10
+lrefp vrefp_pkg vrefp 2n
+xdecouple_p vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+vrefn_source vrefn_pin 0 0.5
+rrefn vrefn_pin vrefn_pkg 10
+lrefn vrefn_pkg vrefn 2n
+xdecouple_n vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+vcm_source vcm_pin 0 0.9
+rcm vcm_pin vcm_pkg 10
+lcm vcm_pkg vcm 2n
+xdecouple_cm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
+
+* input near mid-scale through 1 kOhm
+vinp_source vinp_pin 0 0.95
+rinp vinp_pin vinp 1k
+vinn_source vinn_pin 0 0.85
+rinn vinn_pin vinn 1k
+
+* converter reset released before the first amplify half
+vrst rst_source 0 pwl(0 {vdd} 160n {vdd} 160.5n 0)
+rrst rst_source rst_in 200
+xdrive_rst rst_in 0 0 avdd avdd rst sky130_fd_sc_hd__buf_2
 
 * bench clock, 3 MHz through 100 ohm
 vclk clk_src 0 pulse(0 {vdd} 20n 1n 1n 165.667n 333.333n)
@@ -90,48 +120,20 @@ xdriver_a avdd 0 ph1 ph1e ph2 ph2e a_role0 a_role1 a_role2 a_role3 a_role4 a_dhi
 xdriver_b avdd 0 ph1 ph1e ph2 ph2e b_role0 b_role1 b_role2 b_role3 b_role4 b_dhi b_dlo b_ota_rst
 + b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b b_otarst b_otarst_b laiqor_phase_driver
 
-* switch gates of the array, about 150 fF a net
-xload1 a_topcm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload2 a_topsum 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload3 a_vin 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload4 a_vin_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload5 a_csout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload6 a_csout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload7 a_cfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload8 a_cfout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload9 a_dacp 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload10 a_dacp_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload11 a_dacz 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload12 a_dacz_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload13 a_dacm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload14 a_dacm_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload15 a_rst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload16 a_rst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload17 a_otarst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload18 a_otarst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload19 b_topcm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload20 b_topsum 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload21 b_vin 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload22 b_vin_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload23 b_csout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload24 b_csout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload25 b_cfout 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload26 b_cfout_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload27 b_dacp 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload28 b_dacp_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload29 b_dacz 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload30 b_dacz_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload31 b_dacm 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload32 b_dacm_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload33 b_rst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload34 b_rst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload35 b_otarst 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
-xload36 b_otarst_b 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 mf=1 m=1
+* the core on every gate net of driver a and b, its OTA reset from driver a as in the converter
+xmdac avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
++ a_topcm a_topsum a_vin a_vin_b a_csout a_csout_b a_cfout a_cfout_b
++ a_dacp a_dacp_b a_dacz a_dacz_b a_dacm a_dacm_b a_rst a_rst_b
++ b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b
++ b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b
++ a_otarst a_otarst_b ibias ph1 ph2 rst laiqor_mdac
 
-* sub-ADC latch, comparators and CMFB switches on the phases
-xload37 ph1 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 m=1
-xload38 ph2 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mf=1 m=1
-xload39 strobe 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mf=1 m=1
+* the sub-ADC on ph1, ph2 and strobe; its decisions go to the logic buffers only, because the
+* drivers take theirs from the pattern above
+xsub avdd 0 vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel sub_dhi sub_dlo laiqor_sub_adc
+xbuffer_hi sub_dhi 0 0 dvdd dvdd sub_dhi_out sky130_fd_sc_hd__buf_2
+xbuffer_lo sub_dlo 0 0 dvdd dvdd sub_dlo_out sky130_fd_sc_hd__buf_2
+rsel 0 cmp_sel 1k
 
 .control
 set num_threads=1
@@ -139,11 +141,14 @@ save a_role0 a_role1 a_role2 a_role3 a_role4 a_dhi a_dlo a_ota_rst
 save a_topcm a_topsum a_vin a_vin_b a_csout a_csout_b a_cfout a_cfout_b a_dacp a_dacp_b a_dacz a_dacz_b a_dacm a_dacm_b a_rst a_rst_b a_otarst a_otarst_b
 save b_role0 b_role1 b_role2 b_role3 b_role4 b_dhi b_dlo b_ota_rst
 save b_topcm b_topsum b_vin b_vin_b b_csout b_csout_b b_cfout b_cfout_b b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b b_otarst b_otarst_b
+* trtol 1 because at the default the steps straddled the gate edges and the 10-90 % time read the step
+option trtol=1
 tran 0.5n 2353.83n
 
 let errors = 0
 let checks = 0
 let edge = 0
+let unmeasured = 0
 set drivers = ( a b )
 foreach driver $drivers
   let period = 1
@@ -291,14 +296,20 @@ foreach driver $drivers
 
   * slowest 10-90 % edge of every gate output
   foreach name topcm topsum vin vin_b csout csout_b cfout cfout_b dacp dacp_b dacz dacz_b dacm dacm_b rst rst_b otarst otarst_b
+    let rise_ns = -1
+    let fall_ns = -1
     meas tran rise_ns trig v({$driver}_{$name}) val=$&low rise=1 td=30n targ v({$driver}_{$name}) val=$&high rise=1 td=30n > /dev/null
     meas tran fall_ns trig v({$driver}_{$name}) val=$&high fall=1 td=30n targ v({$driver}_{$name}) val=$&low fall=1 td=30n > /dev/null
+    let unmeasured = unmeasured + (rise_ns lt 0) + (fall_ns lt 0)
     let edge = max(edge, max(rise_ns, fall_ns))
   end
 end
 
+* a failed meas keeps the value before it, so an edge not found counts as an error
+let errors = errors + unmeasured
 let edge_ns = 1e9*edge
 echo errors = $&errors
+echo unmeasured_edges = $&unmeasured
 echo checks = $&checks
 echo edge_ns = $&edge_ns
 .endc

@@ -1,8 +1,15 @@
 Supply rejection of the MDAC held in amplify, 1 MHz ripple on avdd
 .option num_threads=1 klu
 .include $ROOT/spice/laiqor_mdac.spice
+.include $ROOT/spice/laiqor_sub_adc.spice
 
 .param ripple=0.01
+.csparam ripple_v={ripple}
+
+* The response is a few microvolts on a 0.76 V residue, taken as the difference of two runs: at the
+* default reltol of 1e-3 the figure moved by up to 10 dB. It stops moving from 1e-5 on.
+.param tolerance=1e-7
+.csparam tolerance_set={tolerance}
 vsupply avdd 0 dc {vdd} sin({vdd} {ripple} 1meg 602.00n)
 xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bias
 
@@ -163,8 +170,15 @@ xmdac avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
 + b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b
 + otarst otarst_b ibias ota_ph1 ota_ph2 rst laiqor_mdac
 
-cload_p outp 0 20f
-cload_n outn 0 20f
+* the sub-ADC that follows the core, tracking the outputs through the held amplify half (cmp_sel
+* low); the comparators strobe once, after set a's first amplify half
+xsub_adc avdd 0 vinp vinn outp outn vrefp vrefn ota_ph1 ota_ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
+vcmp_sel cmp_sel_source 0 0
+rcmp_sel cmp_sel_source cmp_sel_in 200
+xdrive_cmp_sel cmp_sel_in 0 0 avdd avdd cmp_sel sky130_fd_sc_hd__buf_2
+vstrobe strobe_source 0 pwl(0 0 333.83n 0 334.33n {vdd} 499.50n {vdd} 500.00n 0)
+rstrobe strobe_source strobe_in 200
+xdrive_strobe strobe_in 0 0 avdd avdd strobe sky130_fd_sc_hd__buf_2
 
 * converter reset from the operating point until the first amplify half: outputs held at vcm and
 * the common-mode control node at its refresh level
@@ -174,6 +188,8 @@ xdrive_rst rst_in 0 0 avdd avdd rst sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+option reltol=$&tolerance_set abstol=1e-14 vntol=1e-8
+let ripple_applied = ripple_v
 save outp outn avdd
 
 * with and without ripple: the difference removes settling and leakage drift
@@ -184,6 +200,7 @@ let residue_ripple = v(outp) - v(outn)
 let supply_ripple = v(avdd)
 alterparam ripple = 0
 reset
+option reltol=$&tolerance_set abstol=1e-14 vntol=1e-8
 tran 0.5n 3107.0n
 linearize outp outn avdd
 let residue_quiet = v(outp) - v(outn)
@@ -202,12 +219,12 @@ let amplitude = sqrt(in_phase^2 + quadrature^2)
 * the same projection must return the applied ripple, or the run is void
 let supply_part = supply[first, last]
 let supply_amplitude = sqrt((2*mean(supply_part*cos(phase)))^2 + (2*mean(supply_part*sin(phase)))^2)
-if abs(supply_amplitude/0.01 - 1) gt 0.01
-  echo supply ripple reads $&supply_amplitude V instead of 0.01 V
+if abs(supply_amplitude/ripple_applied - 1) gt 0.01
+  echo supply ripple reads $&supply_amplitude V instead of $&ripple_applied V
   let amplitude = 1
 end
 let input_referred = amplitude/2
-let rejection = 20*log10(0.01/input_referred)
+let rejection = 20*log10(ripple_applied/input_referred)
 let residue_held = mean(residue_quiet[first, last])
 echo "residue_v = $&residue_held"
 let amplitude_uv = amplitude*1e6

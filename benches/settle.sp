@@ -1,6 +1,7 @@
 Residue settling of the MDAC in gain of 2 from reset
 .option num_threads=1 klu
 .include $ROOT/spice/laiqor_mdac.spice
+.include $ROOT/spice/laiqor_sub_adc.spice
 
 vsupply avdd 0 {vdd}
 xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bias
@@ -163,9 +164,16 @@ xmdac avdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi
 + b_dacp b_dacp_b b_dacz b_dacz_b b_dacm b_dacm_b b_rst b_rst_b
 + otarst otarst_b ibias ota_ph1 ota_ph2 rst laiqor_mdac
 
-* sub-ADC comparator inputs as load
-cload_p outp 0 20f
-cload_n outn 0 20f
+* the sub-ADC that follows the core: its mux tracks the outputs in ph1 (cmp_sel low) and holds
+* in ph2, and the comparators strobe from just after ph1 falls until just after ph2 falls
+xsub_adc avdd 0 vinp vinn outp outn vrefp vrefn ota_ph1 ota_ph2 strobe cmp_sel dhi dlo laiqor_sub_adc
+vcmp_sel cmp_sel_source 0 0
+rcmp_sel cmp_sel_source cmp_sel_in 200
+xdrive_cmp_sel cmp_sel_in 0 0 avdd avdd cmp_sel sky130_fd_sc_hd__buf_2
+vstrobe strobe_source 0 pwl(0 0 333.83n 0 334.33n {vdd} 499.50n {vdd} 500.00n 0 667.17n 0 667.67n {vdd}
++ 833.33n {vdd} 833.83n 0)
+rstrobe strobe_source strobe_in 200
+xdrive_strobe strobe_in 0 0 avdd avdd strobe sky130_fd_sc_hd__buf_2
 
 * converter reset from the operating point until the first amplify half: outputs held at vcm and
 * the common-mode control node at its refresh level

@@ -6,12 +6,14 @@ laiqor staircase, whole converter with the sequencer in co-simulation
 .include $ROOT/spice/laiqor_analog.spice
 .include $ROOT/spice/laiqor_digital.spice
 
-* the post script reads these lines: plain numbers only
+* The post script reads these lines: plain numbers only. The first conversion after reset samples
+* -0.5 V, inside the fit line, so that an error of the reset state shows in its code.
 .param period=3.3333333e-07
+.csparam period_v={period}
 .param dwell=4.0e-06
 .param first_sample=1.8333333e-06
-.param level1=-0.76
-.param level2=-0.5
+.param level1=-0.5
+.param level2=-0.76
 .param level3=-0.2
 .param level4=-0.03
 .param level5=0.03
@@ -77,7 +79,7 @@ set num_threads=1
 * same codes at tt, ss_cold and ff_hot. With 7, single steps of about 1 ns across the logic edges
 * settled latches in their wrong state at ss_cold.
 set xtrtol=3
-save vinp vinn supply_power avdd dvdd rst_n xdigital.valid
+save vinp vinn supply_power avdd dvdd rst_n xdigital.valid xanalog.vcmi xanalog.sump xanalog.sumn
 save vinp_src vinn_src i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vcm_src)
 * Steps of at most 20 ns between the clock edges: against 5 ns, about 10% fewer time points and 6%
 * fewer Newton iterations, with the same eight codes at tt, ss_cold and ff_hot (2026-12-21).
@@ -123,6 +125,35 @@ meas tran vinp_avg avg input_p from=2u to=33u
 meas tran vinn_avg avg input_n from=2u to=33u
 echo "vinp_ua = $&vinp_avg"
 echo "vinn_ua = $&vinn_avg"
+
+* vcmi and the summing nodes' common mode while converting
+meas tran vcmi_low min v(xanalog.vcmi) from=2u to=33u
+meas tran vcmi_high max v(xanalog.vcmi) from=2u to=33u
+meas tran vcmi_average avg v(xanalog.vcmi) from=2u to=33u
+meas tran vcmi_reset find v(xanalog.vcmi) at=0.4u
+echo "vcmi_reset_v = $&vcmi_reset"
+echo "vcmi_min_v = $&vcmi_low"
+echo "vcmi_max_v = $&vcmi_high"
+echo "vcmi_avg_v = $&vcmi_average"
+
+* summing nodes' common mode 5 ns before the end of each amplify half, where the input pair settles
+let summing_common = (v(xanalog.sump) + v(xanalog.sumn))/2
+let summing_low = 10
+let summing_high = -10
+let cycle = 6
+while cycle lt 99
+  let instant = cycle*period_v + period_v/2 - 5n
+  meas tran summing_now find summing_common at=$&instant > /dev/null
+  if summing_now lt summing_low
+    let summing_low = summing_now
+  end
+  if summing_now gt summing_high
+    let summing_high = summing_now
+  end
+  let cycle = cycle + 1
+end
+echo "summing_cm_min_v = $&summing_low"
+echo "summing_cm_max_v = $&summing_high"
 
 * current into vcm during reset, over the last whole period before rst_n rises
 meas tran vcm_reset_avg avg i(vcm_src) from=0.1u to=0.4333u

@@ -160,6 +160,12 @@ conversion after reset needs no initial condition. The sequencer leaves reset in
 P10, so set A tracks through a whole P11 before the first sample, and ``valid`` stays low until a
 whole conversion has run. The clock must run during reset.
 
+After power-up the summing nodes join ``vcmi`` from wherever they start and pull it down by charge
+sharing (to 0.16 V at ff_hot in a trial from the operating point), and its 10 uA source needs about
+2 us to bring it back. ``rst_n`` must therefore stay low for at least 2 us after the bias has
+started, so that ``vcmi`` has recovered by the first sample (Design notes, vcmi after reset and
+while converting).
+
 The role and decision latches have no keeper and hold their state by charge for half a period. A
 clock slower than the lowest frequency below, or a stopped clock, can lose a role bit, and a reset
 restores the state afterwards.
@@ -239,7 +245,11 @@ The 54 coefficients (648 bits) are loaded as follows.
    15 periods later.
 4. Lower ``coef_load`` before the next load. Only its rising edge acts.
 
-The shadow set can be shifted while the converter runs. Reset clears both sets.
+The shadow set can be shifted while the converter runs. Reset clears both sets. Each set is
+clocked through a kit clock gate (``sky130_fd_sc_hd__dlclkp_2``): the shadow set only while
+``coef_shift`` is high, the working set only at the copy, so with the pins still neither set is
+clocked. ``coef_data``, ``coef_shift`` and ``coef_load`` must be driven or tied and never left
+floating, because an unknown enable can clock a set at random.
 
 Coefficient fit
 ~~~~~~~~~~~~~~~
@@ -746,17 +756,12 @@ Not verified
 ------------
 
 - The clock generator, phase drivers, sub-ADC and decision buffers are not drawn. Their figures
-  come from schematics with estimated wire loads, and their area is an estimate.
+  come from schematics with wire loads from a floorplan estimate, and their area is an estimate.
 - At the crossed corners, run outside CI with ``make crossings``, the OTA's DC gain at ff_hot_low
   (ff, 1.62 V, 125 C) is 65.2 dB against the 66 dB budget line, and at ss_cold_rc_low (ss, low R
   and C, 1.62 V, -40 C) no DC operating point in the working state is found, so the OTA gain and
   both phase margins are not measured there. The transient benches at ss_cold_rc_low run and pass,
   and the staircase reads within 0.70 LSB there.
-- The supply rejection has not converged at ngspice's default tolerance. The design review reran
-  the decks of an earlier CI run (commit 25288bf, the same circuit and bench) with reltol 1e-5 and
-  read 61.6 dB at tt, 67.25 dB at ss_cold, 64.6 dB at ff_hot and 57.0 dB on the first mismatch
-  sample (Design review, Review of the drawn core and the model's first cut, case D13), against the
-  figures above. Every one is still above 50 dB.
 - Noise is an estimate from .noise (kT/C of the samples and the OTA's noise), because ngspice has
   no periodic noise analysis and its devices are silent in transient.
 - SFDR, SNDR and the source impedance come from the error model, which is compared with

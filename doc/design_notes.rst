@@ -81,6 +81,50 @@ Flow output delays timed to the wrong latch (2026-12-21)
    coef_shift into the shadow set); 79.6 ns is what a falling-edge output's quarter-period budget
    leaves, though that report was not kept. Both are met.
 
+Supply rejection read at an unconverged tolerance (2026-12-22)
+   The ``psrr`` figure is the difference of two transient runs, with and without ripple, and the
+   response is a few microvolts on a held residue of 0.76 V. ngspice accepts a Newton step when
+   each node moves less than reltol times its voltage, about 9 uV at reltol 1e-5, so the response
+   sat inside the solver's tolerance. The bench now runs at reltol 1e-7 with abstol 1e-14 and vntol
+   1e-8, where its figure has stopped moving. The runs below were made with copies of the bench
+   deck, with the sub-ADC load, through ``signoff sim ... --at tolerance=...`` (2026-12-22, working
+   tree after commit c763c4d), in dB:
+
+   ======== ====== ======= ====== ===============
+   reltol   tt     ss_cold ff_hot 8 samples at tt
+   ======== ====== ======= ====== ===============
+   1e-3     61.58  72.77   72.92
+   1e-4     61.84  68.29   65.98
+   1e-5     61.57  67.20   64.62
+   1e-6     68.88  67.20   64.62  64.55 to 69.81
+   1e-7     68.94  67.20   64.62  67.04 to 70.91
+   1e-8     68.94  67.20   64.62  67.05 to 70.91
+   ======== ====== ======= ====== ===============
+
+   At 1e-6 one mismatch sample read 64.55 dB and 70.91 dB at 1e-7 and 1e-8, while the other seven
+   moved by less than 0.1 dB, so 1e-6 was not enough. Doubling the ripple to 20 mV at 1e-7 gave
+   DOUBLING_TEXT The run at 1e-7 takes about 1.5 times the CPU time of one at 1e-5.
+
+Options lost at reset (2026-12-22)
+   ``reset`` between the two ``psrr`` runs re-reads the circuit and drops every option set with
+   ``option`` in the control block, so the quiet run went back to the default tolerance while the
+   rippled run used the tight one. The deck sets the options again after ``reset``.
+
+Sub-ADC select latch in a static bench (2026-12-22)
+   With the sub-ADC added to the ``loop`` bench and both phases held still, its select latch, open
+   only while ph2 is high, never opened, and the first run had the mux tracking VIN instead of the
+   outputs. The bench holds the sub-ADC's ph2 high, which reaches nothing else in it, and voids the
+   margins unless the mux tracks the outputs.
+
+Clock gate with an unknown enable (2026-12-22)
+   With the coefficient banks clocked through the kit's clock gate, the gate's behaviour for an
+   unknown enable became a simulation choice. The behavioural gate in ``rtl/laiqor_clock_gate.sv``
+   takes an unknown enable as low, as the replaced ``if`` statement did, so the reset test's copy
+   with open coefficient pins keeps its reset values (0 unknown outputs). Compiled with the kit's
+   own model of the cell, that copy reads 2012 unknown outputs, because the kit's latch passes an
+   unknown enable on, and a floating coef_shift or coef_load would clock a bank at random on silicon
+   too. The datasheet requires those pins to be driven or tied.
+
 Whole converter
 ---------------
 
@@ -129,6 +173,46 @@ Outputs not held in reset
    the output devices are off and the hold switches (2/0.15 and 8/0.35) meet only the load current.
    The common mode then reads 0.916 V and the rejection 70.3 dB at tt, 62.8 dB at ss_cold.
 
+First conversion at an end of the fit line (2026-12-22)
+   The first conversion after reset sampled -0.76 V, the lowest level and so one end of the
+   endpoint fit, whose error reads 0.00 LSB whatever the code. A reset state that left the first
+   code 3 LSB off would have read 2.75 LSB at the next level instead. The staircase now samples
+   -0.5 V first and -0.76 V second, and the post script refuses a deck whose first level is an end
+   of the line and prints the first conversion's own error (``first_conversion_error_lsb``). It reads
+   -0.434 LSB at tt, ss_cold and ff_hot, the same code (192) that -0.5 V gave later in the run
+   before (``signoff sim`` on the staircase at each corner, 2026-12-22, working tree after commit
+   c763c4d).
+
+vcmi after reset and while converting (2026-12-22)
+   vcmi is 10 uA into a poly resistor held by 7.2 pF. The staircase now prints its range while
+   converting (2 to 33 us) and the summing nodes' common mode 5 ns before the end of each amplify
+   half, where the input pair settles (same runs):
+
+   ======== ================= =============== ======================================
+   Corner   vcmi in reset     vcmi converting summing nodes at the end of amplify
+   ======== ================= =============== ======================================
+   tt       0.451 V           0.463 to 0.480  0.392 to 0.481 V
+   ss_cold  0.326 V           0.331 to 0.350  0.270 to 0.350 V
+   ff_hot   0.400 V (rising)  0.694 to 0.718  0.622 to 0.716 V
+   ======== ================= =============== ======================================
+
+   While converting vcmi moves by 25 mV at most, so its level is the one the OTA was sized and
+   measured at, and it gets neither a larger capacitor nor a buffer. The summing nodes end the
+   amplify half up to about 80 mV below vcmi, from the top-plate switches' charge. A trial outside
+   the project on a copy of the ``ota_gain`` deck, with the inputs moved from vcmi in 25 mV steps,
+   kept 66 dB at every output level from 175 mV below to 150 mV above vcmi at tt, and from 100 mV
+   below (66.2 dB) at ff_hot, where 80 mV below reads about 66.7 dB against 68.4 dB at vcmi. That
+   is inside the gain's budget line, with little to spare at ff_hot. At ss_cold the trial's operating
+   points above vcmi failed, and it read at least 69.4 dB from 200 mV below to 50 mV above.
+
+   In reset the summing nodes join vcmi from wherever the operating point left them (0.06 V in the
+   staircase) and pull it down by charge sharing. At ff_hot a trial on a copy of the staircase's
+   run deck (first 3 us) read vcmi 0.71 V at the operating point, 0.16 V at 0.18 us, 0.41 V at
+   reset release (0.43 us), 0.68 V at 1.5 us and 0.70 V at 2 us, the first amplify half. The first
+   conversion's code is right at every corner, although this bench releases reset after 0.43 us
+   and vcmi is still recovering when the first input is sampled (1.83 us). The datasheet asks for
+   rst_n to be held low at least 2 us after power-up, so that vcmi has recovered by the first sample.
+
 Layout
 ------
 
@@ -151,6 +235,39 @@ False operating points in the AC benches
    working state at every locked corner. The ``loop`` bench goes straight to gmin stepping
    (``option noopiter``), which finds it at every locked corner. At ss_cold_rc_low neither bench
    finds it yet.
+
+Matching that nothing checked (2026-12-22)
+   One column of the array changed from S F F S to S F S F keeps four units of each kind, passes
+   LVS and every simulation, and moves the p-side Cs and Cf centroids 4.75 um apart. The same held
+   for an A A B B input pair or a missing dummy. ``scripts/layout_matching.py`` now reads the built
+   GDS through Magic's extraction and classifies every MIM unit and input-pair finger by the nets it
+   reaches (summing node through the set's top-plate switch, bottom plate through the set's Cs or
+   Cf output switch, both plates on avss for a dummy). ``make test`` runs it on the built cells and
+   on copies of the layout scripts with a deliberate defect from ``tests/cases/layout_*.patch``,
+   each rebuilt with Magic (``python3 -m pytest tests/test_layout_matching.py``, 2026-12-22):
+
+   ======================================== ==========================================================
+   Layout                                   Check
+   ======================================== ==========================================================
+   as drawn                                 every item passes, every centroid distance 0.000 um
+   column S F F S drawn S F S F             set A p and set B p fail, Cs-Cf centroids 4.750 um apart
+   input pair A A B B                       input pair fails, inp-inn centroids 8.000 um apart
+   one dummy of set A's west column removed array count and dummy ring fail, 27 of 28 dummies
+   set B's p roles swapped                  mirror fails, 8 of 16 set A units without their image
+   ======================================== ==========================================================
+
+   The tolerance is 0.010 um, two steps of Magic's 5 nm grid. The OTA's mirrored groups (loads,
+   output devices, Miller capacitors, zero resistors) and the bias are not checked yet.
+
+Straps from a hierarchical extraction (2026-12-22)
+   The ``loop`` bench joins the OTA and the array itself, so it needs the straps between them. Magic's
+   hierarchical extraction of the core gave negative capacitances to avss at its top level (-13.3 fF
+   on outp, -1.96 fF on sump) that do not add up with the leaves to the flat result.
+   ``scripts/strap_caps.py`` takes the core's flat extraction less its two leaves' instead, and
+   ``make extracted`` writes the result. The old constants matched on the summing nodes (0.40 and
+   0.402 fF between them) but were light on the outputs (0.10 and 0.08 fF against 0.438 and 0.663 fF
+   to avss, with 2.25 fF from outn to vcm that they lacked). The straps moved the phase margin by
+   0.02 degrees at tt, the sub-ADC load by 0.5 degrees.
 
 Error model
 -----------

@@ -151,8 +151,9 @@ and a whole CI run in a fresh clone.
        from a value chosen by the corner's supply. From 80 mV off it needs about 12 us to recover.
      - The macro has a reset input ``rst`` of its own (see L3), and the staircase, settle and psrr
        benches start from their operating point with reset asserted, with no ``.ic``.
-     - ``staircase`` at every corner and at the two passive crossings, whose first level is the
-       first conversion after reset; it prints ``reset_to_code_us``.
+     - ``staircase`` at every corner and at the two passive crossings; its first conversion after
+       reset samples -0.5 V, inside the endpoint fit (D5), and it prints that conversion's own
+       error (``first_conversion_error_lsb``) and ``reset_to_code_us``.
    * - C3
      - serious
      - A staircase took about 24 CPU-minutes and ran 11 times, so CI used most of its time limit.
@@ -214,8 +215,8 @@ Review of the later parts of the plan
      - While ``rst`` is asserted, the OTA holds outp and outn at vcm, turns its output devices off so
        that the hold meets only the 80 uA load, and holds the CMFB node at ibias. The role word of
        P10, which the sequencer holds in reset, resets both sets and the summing nodes.
-     - ``staircase`` first code after reset at every corner; ``settle`` and ``psrr`` start from
-       reset.
+     - ``staircase`` first code after reset at every corner, at -0.5 V inside the endpoint fit,
+       printed as ``first_conversion_error_lsb`` (D5); ``settle`` and ``psrr`` start from reset.
    * - L4
      - serious
      - Supply rejection judged on leaves joined in SPICE misses the straps between OTA and array.
@@ -236,8 +237,9 @@ Review of the drawn core and the model's first cut
 
 The drawn core, the bias, the benches and the model's first cut were read as a design review reads
 them: the Magic scripts and the layout pictures, the netlists and benches, the model's code against
-a known case from an independent behavioural converter, and a whole CI run in a fresh clone. Rows
-marked open are repaired in the work that follows the model.
+a known case from an independent behavioural converter, and a whole CI run in a fresh clone. Every
+row is repaired except the OTA's redraw and the decoupling's layout under D8, which wait for the
+remaining blocks' layout.
 
 .. list-table::
    :header-rows: 1
@@ -291,28 +293,41 @@ marked open are repaired in the work that follows the model.
      - serious
      - The first conversion after reset samples -0.76 V, an endpoint of the fit line, so its error
        reads 0.00 LSB by construction and the reset rows C2 and L3 measure nothing there.
-     - Open: the first conversion after reset is to sample a level inside the range.
-     - Open.
+     - The staircase samples -0.5 V first and -0.76 V second. Its post script refuses a deck whose
+       first level is an end of the fit line and prints the first conversion's own error.
+     - ``staircase`` at every corner and sample (``first_conversion_error_lsb``);
+       ``tests/test_staircase_post.py``: a 3 LSB error on the first conversion is read, and a
+       first level at either end fails.
    * - D6
      - serious
      - Nothing checks the drawn matching. A column of the array changed from S F F S to S F S F
        passes LVS and every simulation, and moves the p-side Cs and Cf centroids 4.75 um apart.
-     - Open: a short test on the built layout for each set's centroids per side, the dummy ring on
-       avss, the mirrored sets and the input pair's common centroid.
-     - Open.
+     - ``scripts/layout_matching.py`` reads the built GDS through Magic's extraction, classifies
+       each unit and input-pair finger by the nets it reaches, and checks each set's Cs and Cf
+       centroids per side, the 28 dummies on avss, set B as the mirror of set A and the input
+       pair's common centroid. The OTA's mirrored groups and the bias are not checked.
+     - ``tests/test_layout_matching.py`` in ``make test``: passes on the built cells and fails on
+       copies with a swapped column (4.75 um), an A A B B pair, a missing dummy and a set B with
+       swapped roles (design notes, Matching that nothing checked).
    * - D7
      - serious
      - settle and psrr load each output with 20 fF for the sub-ADC, against about 50 to 65 fF of
        mux hold capacitor, wiring and comparator gates, and the loop bench has no sub-ADC load.
-     - Open: the benches are to load the core with the sub-ADC that follows it.
-     - Open.
+     - settle, psrr and loop load the core with ``laiqor_sub_adc`` (mux, ladder and comparators) in
+       place of 20 fF, driven as in the converter: settle and psrr with their mux tracking in ph1
+       and their comparators strobed, loop with the mux tracking the outputs. clocks and
+       phase_driver drive the core itself in place of 150 fF capacitors.
+     - ``settle``, ``psrr`` and ``loop`` at every corner (and psrr over the 8 samples); ``clocks``
+       and ``phase_driver`` at every corner.
    * - D8
      - minor
      - The drawn core is 0.0266 mm² against 0.02 mm², and with the bias and the decoupling the
        macro's 0.05 mm² is nearly used before the comparators, clocks and phase drivers are drawn.
-     - Open: area figures corrected to drawn and gate areas; the OTA's redraw at the array's width is
-       left to the work that draws the remaining blocks.
-     - The datasheet's area table gives the drawn areas and the estimate for the blocks not drawn.
+     - The README and the datasheet give the drawn areas, the decoupling's gate area and the macro's
+       estimated total against 0.05 mm². The OTA's redraw at the array's width, with its MIM
+       capacitors over its devices, and the decoupling under the reference MIM are left to the
+       work that draws the remaining blocks.
+     - The area tables of the README and the datasheet.
    * - D9
      - minor
      - The power row counts only the analog macro's supplies. The sequencer's power, the reference
@@ -328,24 +343,42 @@ marked open are repaired in the work that follows the model.
      - The finger-joining step drops unknown parameters without a word, the loop bench holds strap
        capacitances copied from one extraction, nothing checks psrr's linearity, the clock wire loads
        are light, and several labels and size comments are stale.
-     - Open.
-     - Open.
+     - ``scripts/fold_fingers.py`` refuses a parameter it does not know; the loop bench's straps
+       come from the core's flat extraction less its leaves' (``scripts/strap_caps.py``, written
+       by ``make extracted``); psrr runs at a converged tolerance and its response doubles with
+       twice the ripple (D13); the clock generator's wire loads are sized from the drawn core's
+       size and the kit's metal2 capacitance (ph1 and ph2 70 fF, ph1e and ph2e 35 fF); the
+       decoupling's area is given as gate area; stale labels and size comments corrected.
+     - ``tests/test_fold_fingers.py``, ``tests/test_strap_caps.py``; the psrr linearity runs
+       (design notes, Supply rejection read at an unconverged tolerance); ``clocks`` at every
+       corner and at ff -40 C.
    * - D11
      - minor
      - vcmi, held by 7.2 pF, falls from 0.34 V to 0.14 V at the first amplify half of the settle run
        at ss_cold and is still recovering 1.7 us later, and nothing measures its level while
        converting.
-     - Open: the staircase is to print vcmi's range at every corner.
-     - Open.
+     - The staircase prints vcmi in reset and its range while converting, and the summing nodes'
+       common mode at the end of each amplify half. vcmi moves by 25 mV at most while converting,
+       so it gets neither a larger capacitor nor a buffer. The datasheet asks for rst_n to be held
+       2 us after power-up, because the summing nodes pull vcmi down in reset.
+     - ``staircase`` at every corner and sample (``vcmi_min_v``, ``vcmi_max_v``,
+       ``summing_cm_min_v``); design notes, vcmi after reset and while converting.
    * - D12
      - serious
      - The routed sequencer holds the 54 coefficients twice in 1,329 flip-flops with 1,302 hold
        multiplexers clocked at 3 MHz: 69,538 um² and 0.33 to 0.61 mW in the flow's power report.
-     - Open: clock gating of the coefficient banks with the kit's clock-gate cell.
-     - Open. The flow bench prints the sequencer's power and area (D9).
+     - Each bank is clocked through ``sky130_fd_sc_hd__dlclkp_2`` (``rtl/laiqor_clock_gate.sv``),
+       the shadow bank while coef_shift is high and the working bank at the copy; the hold
+       multiplexers are gone and the die is 380 um.
+     - ``flow`` bench (``clock_gates``, area, power with the flow's default activity and with the
+       coefficient pins still) and its ``flow_clock_gates`` row; ``logic`` bench and reset test
+       unchanged.
    * - D13
      - serious
      - The psrr figure has not converged at ngspice's default tolerance: ss_cold read 76.8 dB signed
        off against 67.2 dB at reltol 1e-5, and tt 66.5 dB against 61.6 dB.
-     - Open: the psrr bench is to run at a tolerance at which its figure has converged.
-     - Open. The datasheet lists the figure as not converged.
+     - The psrr bench runs at reltol 1e-7 (abstol 1e-14, vntol 1e-8) and sets those options again
+       after its ``reset``, which drops them. Its figure moves by less than 0.01 dB to 1e-8 at
+       every corner and sample, and doubles its response with twice the ripple.
+     - ``supply_rejection`` and ``supply_rejection_mismatch`` rows; design notes, Supply rejection
+       read at an unconverged tolerance.

@@ -161,10 +161,17 @@ module laiqor_sequencer (
     logic load_rise;
     logic load_copy;
 
-    always_ff @(posedge clk or negedge reset_n) begin
+    logic shadow_clk;
+    logic working_clk;
+
+    // Both banks keep their asynchronous reset, so a load before a whole set has been shifted
+    // in still copies known coefficients, and the codes after reset are those of zero terms.
+    laiqor_clock_gate shadow_gate (.clk(clk), .enable(coef_shift), .gated_clk(shadow_clk));
+
+    always_ff @(posedge shadow_clk or negedge reset_n) begin
         if (!reset_n)
             shadow_set <= '0;
-        else if (coef_shift)
+        else
             shadow_set <= {shadow_set[SET_BITS-2:0], coef_data};
     end
 
@@ -184,14 +191,19 @@ module laiqor_sequencer (
     assign load_copy = (load_rise || load_pending) && period == LAST_PERIOD;
 
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+        if (!reset_n)
             load_pending <= 1'b0;
-            working_set <= '0;
-        end else begin
+        else
             load_pending <= (load_rise || load_pending) && !load_copy;
-            if (load_copy)
-                working_set <= shadow_set;
-        end
+    end
+
+    laiqor_clock_gate working_gate (.clk(clk), .enable(load_copy), .gated_clk(working_clk));
+
+    always_ff @(posedge working_clk or negedge reset_n) begin
+        if (!reset_n)
+            working_set <= '0;
+        else
+            working_set <= shadow_set;
     end
 
     // terms of this conversion's pattern

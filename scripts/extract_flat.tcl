@@ -1,6 +1,8 @@
 # Flat capacitance extraction of one drawn cell, for the simulations that take the project's own
-# netlist of that cell (the `extracted` key of signoff). Magic writes each finger of a device as a
-# transistor of its own; scripts/fold_fingers.py then joins the fingers of each device.
+# netlist of that cell (the `extracted` key of signoff), and of the core's two leaves, which
+# scripts/strap_caps.py subtracts from the core to find the straps between them. Magic writes each
+# finger of a device as a transistor of its own; scripts/fold_fingers.py then joins the fingers of
+# each device.
 #
 #   CELL=laiqor_mdac magic -dnull -noconsole -rcfile $MAGICRC scripts/extract_flat.tcl
 #

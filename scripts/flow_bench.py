@@ -8,7 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 STA = WORK / "sta"
 REPORTS = WORK / "reports" / "sky130hd" / "laiqor_sequencer" / "base"
+RESULTS = WORK / "results" / "sky130hd" / "laiqor_sequencer" / "base"
 ROUTE_DRC = REPORTS / "5_route_drc.rpt"
+ROUTED_NETLIST = RESULTS / "6_final.v"
 FINAL_REPORT = REPORTS / "6_finish.rpt"
 CORNERS = ("slow", "fast")
 
@@ -70,8 +72,22 @@ def design_area(text):
     return float(found[0])
 
 
+def clock_gate_count(text):
+    # instances of the kit's integrated clock gate in the one flat module of the routed netlist
+    modules = re.findall(r"^module\s+(\S+)\s*\(", text, flags=re.MULTILINE)
+    ends = re.findall(r"^endmodule\b", text, flags=re.MULTILINE)
+    if modules != ["laiqor_sequencer"] or len(ends) != 1:
+        raise ReportError(f"routed netlist holds modules {modules} and {len(ends)} module ends")
+    named = text.count("sky130_fd_sc_hd__dlclkp")
+    gates = re.findall(r"^\s*sky130_fd_sc_hd__dlclkp_\d+\s+\S+\s*\(", text, flags=re.MULTILINE)
+    if len(gates) != named:
+        raise ReportError(f"clock gate named {named} times in the routed netlist, "
+                          f"{len(gates)} of them instances")
+    return len(gates)
+
+
 def power_by_corner(text):
-    """Total power of each corner, in watts, from the report_power section of the final report."""
+    """Total power of each corner, in watts, from a report_power section (final report or STA)."""
     sections = re.findall(r"^\S.* report_power\s*\n-+\s*\n(.*?)(?=^=+\s*$|\Z)", text,
                           flags=re.MULTILINE | re.DOTALL)
     if len(sections) != 1:
@@ -104,6 +120,7 @@ def figures():
     log = read_report(STA / "report.log")
     violations = route_drc_count(read_report(ROUTE_DRC)) + antenna_count(log)
     power = power_by_corner(read_report(FINAL_REPORT))
+    converting = power_by_corner(read_report(STA / "power.rpt"))
     return {
         "setup_slack_ns": worst_over_corners(setup),
         "hold_slack_ns": worst_over_corners(hold),
@@ -111,6 +128,9 @@ def figures():
         "area_um2": design_area(log),
         "power_slow_uw": power["slow"] * 1e6,
         "power_fast_uw": power["fast"] * 1e6,
+        "converting_power_slow_uw": converting["slow"] * 1e6,
+        "converting_power_fast_uw": converting["fast"] * 1e6,
+        "clock_gates": clock_gate_count(read_report(ROUTED_NETLIST)),
     }
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl"
-RTL = ["rtl/laiqor_sequencer.sv"]
+RTL = ["rtl/laiqor_clock_gate.sv", "rtl/laiqor_sequencer.sv"]
 VECTORS = ROOT / "tests" / "cases" / "compensation_vectors.txt"
 
 BENCHES = {

@@ -214,8 +214,9 @@ def plot_staircase(build, output):
     for name, folder in folders.items():
         levels, codes = staircase_points(read_text(folder / "run.sp"), read_text(folder / "codes.txt"))
         top.plot(levels, codes, "o", markersize=3, label=name)
-        errors = staircase_post.endpoint_errors(list(levels), list(codes))
-        bottom.plot(levels, errors, "o-", markersize=3, label=name)
+        errors = np.array(staircase_post.endpoint_errors(list(levels), list(codes)))
+        order = np.argsort(levels)
+        bottom.plot(levels[order], errors[order], "o-", markersize=3, label=name)
     for limit in (-3, 3):
         bottom.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
     top.set_ylabel("code")

@@ -80,6 +80,9 @@ def worst(errors):
 
 def evaluate(deck_text, codes_text):
     levels, first_sample, dwell, period = read_parameters(deck_text)
+    if levels[0] in (min(levels), max(levels)):
+        raise StaircaseError(f"the first conversion after reset samples {levels[0]:+.3f} V, an end of the fit line, "
+                             "so its error reads zero whatever the reset state")
     codes = assign(levels, first_sample, dwell, period, read_codes(codes_text))
     clipped = [f"{level:+.3f} V" for level, code in zip(levels, codes) if code in FULL_SCALE_CODES]
     if clipped:
@@ -105,6 +108,7 @@ def main(argv=None):
     for level, code, error in zip(levels, codes, errors):
         print(f"level {level:+.3f} V  code {code:4d}  error {error:+.2f} LSB")
     print(f"code_error_lsb = {abs(worst(errors)):.3f}")
+    print(f"first_conversion_error_lsb = {errors[0]:.3f}")
     return 0
 
 

@@ -29,8 +29,8 @@ xsub_adc avdd avss vinp vinn outp outn vrefp vrefn ph1 ph2 strobe cmp_sel dhi_in
 xbuffer_hi dhi_int dvss dvss dvdd dvdd dhi sky130_fd_sc_hd__buf_2
 xbuffer_lo dlo_int dvss dvss dvdd dvdd dlo sky130_fd_sc_hd__buf_2
 
-* Supply decoupling, thin-oxide MOS capacitors of about 0.85 pF a unit (20 x 5 um gates, 0.0105 mm2
-* on avdd and 0.002 mm2 on dvdd). Through the package's 2 nH the 10 Ohm pin resistance damps 100 pF
+* Supply decoupling, thin-oxide MOS capacitors of about 0.85 pF a unit (20 x 5 um gates, 0.012 mm2
+* of gate on avdd and 0.0024 mm2 on dvdd). Through the package's 2 nH the 10 Ohm pin resistance damps 100 pF
 * at a damping factor of 1.1, so avdd no longer rings after each clock edge.
 xdecouple_avdd avss avdd avss avss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=120

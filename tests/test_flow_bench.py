@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -81,3 +82,42 @@ def test_power_of_a_missing_or_garbled_corner_fails():
     garbled = text.replace("Total                  3.81e-04", "Total                  -nan")
     with pytest.raises(flow_bench.ReportError):
         flow_bench.power_by_corner(garbled)
+
+
+def test_clock_gates_are_counted_in_the_routed_netlist():
+    assert flow_bench.clock_gate_count(case("flow_final.v")) == 2
+
+
+def test_netlist_without_clock_gates_counts_none():
+    ungated = re.sub(r"^ sky130_fd_sc_hd__dlclkp_\d+ .*?;\n", "", case("flow_final.v"),
+                     flags=re.MULTILINE | re.DOTALL)
+    assert "dlclkp" not in ungated
+    assert flow_bench.clock_gate_count(ungated) == 0
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.read_report(tmp_path / "6_final.v")
+
+
+def test_garbled_netlist_fails():
+    text = case("flow_final.v")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.clock_gate_count(text[:text.index("endmodule")])
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.clock_gate_count("")
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.clock_gate_count(text.replace("dlclkp_2 ", "dlclkp_2\\", 1))
+    with pytest.raises(flow_bench.ReportError):
+        flow_bench.clock_gate_count(text + "module laiqor_clock_gate (clk);\nendmodule\n")
+
+
+def test_converting_power_is_read_by_corner_name():
+    text = case("flow_power.rpt")
+    power = flow_bench.power_by_corner(text)
+    assert power["slow"] == pytest.approx(7.20e-5)
+    assert power["fast"] == pytest.approx(1.89e-4)
+    head, tables = text.split("Corner: slow\n")
+    slow, fast = tables.split("Corner: fast\n")
+    swapped = flow_bench.power_by_corner(head + "Corner: fast\n" + fast + "Corner: slow\n" + slow)
+    assert swapped == power

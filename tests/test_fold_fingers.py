@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import fold_fingers  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "fingers.spice"
+MULTIPLIED = ROOT / "tests" / "cases" / "fingers_multiplied.spice"
 
 
 def folded():
@@ -63,10 +64,35 @@ def test_rest_unchanged():
         assert kept in out
 
 
+def test_multiplied_fingers_count_as_copies():
+    lines = MULTIPLIED.read_text().splitlines(True)
+    out, fingers, devices = fold_fingers.fold(lines, "cell")
+    assert (fingers, devices) == (6, 2)
+    nets, values = device(out, "X0")
+    assert nets == ["out", "in", "avss", "avss", "sky130_fd_pr__nfet_01v8"]
+    assert values["m"] == 3 and values["mult"] == 3
+    # two copies of X0 and X1 reversed, whose source (0.3) lies on out
+    assert values["ad"] == pytest.approx((2 * 0.3 + 0.3) / 3)
+    assert values["as"] == pytest.approx((2 * 0.6 + 0.9) / 3)
+    assert values["pd"] == pytest.approx((2 * 2.6 + 2.6) / 3)
+    assert values["ps"] == pytest.approx((2 * 5.2 + 7.8) / 3)
+    _, pfet = device(out, "X2")
+    assert pfet["m"] == 3 and pfet["ad"] == pytest.approx(0.58) and pfet["w"] == pytest.approx(2)
+
+
 @pytest.mark.parametrize("bad, says", [
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 nf=2\n", "already folded"),
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 w=1 l=1\n", "no ps"),
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=x w=1 l=1\n", "not a number"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 sa=0\n",
+     "X9: unknown parameter sa"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 nrd=0.29\n",
+     "X9: unknown parameter nrd"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 m=2 mult=3\n",
+     "m and mult differ"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 m=1.5\n",
+     "not a whole number"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 w=2\n", "given twice"),
     ("L1 a b 1n\n", "can't read"),
 ])
 def test_unreadable_lines_stop_it(bad, says):
@@ -86,4 +112,18 @@ def test_command_fails_on_missing_file(tmp_path):
                              str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "missing.spice" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_command_names_device_and_parameter(tmp_path):
+    lines = CASE.read_text().splitlines(True)
+    lines.insert(-1, "X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 "
+                     "sd=0.3\n")
+    source = tmp_path / "in.spice"
+    source.write_text("".join(lines))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "fold_fingers.py"), "cell",
+                             str(source), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "X9: unknown parameter sd" in result.stderr
     assert not (tmp_path / "out.spice").exists()

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import staircase_post as post  # noqa: E402
 
-LEVELS = [-0.76, -0.5, -0.2, -0.03, 0.03, 0.2, 0.5, 0.76]
+LEVELS = [-0.5, -0.76, -0.2, -0.03, 0.03, 0.2, 0.5, 0.76]
 PERIOD = 1 / 3e6
 DWELL = 12 * PERIOD
 FIRST = 5e-6
@@ -60,6 +60,22 @@ def test_worst_keeps_sign_and_takes_largest_in_both_orders():
     assert post.worst([1.0, -2.0, 0.5]) == -2.0
     assert post.worst([-0.5, 3.0, -1.0]) == 3.0
     assert post.worst([-1.0, 3.0, -0.5]) == 3.0
+
+
+def test_error_of_the_first_conversion_is_seen():
+    codes = [round(ideal(v)) for v in LEVELS]
+    codes[0] += 3
+    _, _, errors = post.evaluate(deck(), codes_file(codes))
+    assert 2.4 < errors[0] < 3.6
+    assert post.worst(errors) == errors[0]
+
+
+@pytest.mark.parametrize("first", [-0.76, 0.76])
+def test_first_conversion_at_an_end_of_the_line_fails(first):
+    levels = [first] + [level for level in LEVELS if level != first]
+    codes = [round(ideal(v)) for v in levels]
+    with pytest.raises(post.StaircaseError, match="first conversion"):
+        post.evaluate(deck(levels), codes_file(codes))
 
 
 def test_swapped_polarity_fails():

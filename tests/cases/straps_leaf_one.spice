@@ -1,0 +1,8 @@
+* leaf one extracted flat: its ports by their own names, one net inside
+.subckt leaf_one avdd avss inp outp
+X0 outp inp avss avss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15 mult=1 m=1
+X1 avdd a_1_2# sky130_fd_pr__cap_mim_m3_1 l=4 w=4
+C0 inp avss 2f
+C1 outp avss 1f
+C2 inp a_1_2# 0.3f
+.ends

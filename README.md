@@ -247,25 +247,37 @@ writes them in the port's load order; the record format is in the datasheet.
 
 `make flow` (and the `flow` bench, through `scripts/flow_bench.py`) places and routes the sequencer
 with OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/config.mk`, `flow/constraint.sdc`) in a
-420 um square die, then times the routed layout afresh at the slow (ss, -40 C, 1.60 V) and fast
+380 um square die, then times the routed layout afresh at the slow (ss, -40 C, 1.60 V) and fast
 (ff, 100 C, 1.95 V) Liberty corners with a 5% derate, with the flow's own extraction. Outputs
 launched on the rising edge must settle within half a period (the ph1-transparent latches close
 about 4 ns after the falling edge), and those launched on the falling edge by the next rising edge
-(the ph2-transparent latches). The bench prints the worst setup and hold slack over both corners,
-the routed violations (detailed-routing DRC markers and antenna nets), the area and the power that
-the flow's final report gives at each corner, with the flow's default switching activity.
+(the ph2-transparent latches). The two coefficient banks are clocked through kit clock gates
+(`sky130_fd_sc_hd__dlclkp_2`, wrapped in `rtl/laiqor_clock_gate.sv`), the shadow bank while
+`coef_shift` is high and the working bank at the copy, in place of hold multiplexers. The bench
+prints the worst setup and hold slack over both corners (the gates' enables included), the routed
+violations (detailed-routing DRC markers and antenna nets), the area, the clock gates in the routed
+netlist, the power that the flow's final report gives at each corner with the flow's default
+switching activity, and the power while converting, with the coefficient pins still.
 
-| Figure | Value | Source |
-|---|---|---|
-| Worst setup slack, slow and fast corners | 157.7 ns (an input path, coef_shift to the shadow set) | routed sequencer |
-| Worst hold slack, slow and fast corners | 0.117 ns | routed sequencer |
-| Routed violations (DRC markers and antenna nets) | 0 | routed sequencer |
-| Standard-cell area | 69,538 um2 in a 420 um square die | routed sequencer |
-| Power, slow and fast corners | 0.333 mW and 0.612 mW | routed sequencer, flow's default activity |
+| Figure | Before clock gating | With clock gating | Source |
+|---|---|---|---|
+| Worst setup slack, slow and fast corners | 157.7 ns | FLOW_SETUP | routed sequencer |
+| Worst hold slack, slow and fast corners | 0.117 ns | FLOW_HOLD | routed sequencer |
+| Routed violations (DRC markers and antenna nets) | 0 | FLOW_VIOLATIONS | routed sequencer |
+| Standard-cell area | 69,538 um2 in a 420 um die | FLOW_AREA um2 in a 380 um die | routed sequencer |
+| Clock gates | 0 | FLOW_GATES | routed netlist |
+| Power, slow and fast corners, flow's default activity | 0.333 and 0.612 mW | FLOW_POWER mW | routed sequencer |
+| Power while converting, coefficient pins still, slow and fast | 0.301 and 0.563 mW | FLOW_CONVERTING mW | routed sequencer |
 
-Figures from the flow bench in `.ci/run` (commit 94f843f, 2026-12-21). The die's size and place in
-the macro's floorplan are not yet fixed with the analog layout. The coefficient banks take most of
-the area and power (design review, D12), and their clock gating is still open.
+The figures before clock gating are from the flow bench in `.ci/run` on commit 94f843f (2026-12-21).
+The power while converting before gating comes from a flow run on the ungated RTL (2026-12-22),
+whose other figures equal those, with the new timing script rerun on its routed database, because
+that bench did not print it. The figures with clock gating are from FLOW_RUN.
+The flow's default activity takes `coef_shift` to be high about half the time and works out a copy
+enable of about half, so it clocks the banks almost as often as before; with the pins still, as in
+conversion, both banks stop. The banks keep their asynchronous reset, so a load before a whole set
+has been shifted in still copies known values. The die's place in the macro's floorplan is not yet
+fixed with the analog layout.
 
 ## Layout
 
@@ -283,10 +295,25 @@ pictures in `doc/`. Areas are from `signoff run signoff/laiqor_mdac.toml` and
 
 The drawn core takes 0.0266 mm2 against the plan's 0.02 mm2. It places the OTA under the array and
 joins them by metal4 straps on the summing nodes and outputs and a metal3 bridge on the common-mode
-pair. DRC (the kit's KLayout deck and Magic's full
-rules) and LVS pass for every drawn cell in both analog configurations. The supply decoupling of
-`laiqor_analog` (100 pF of MOS capacitance on avdd and 20 pF on dvdd, about 0.0125 mm2) and the
-reference decoupling are not drawn yet.
+pair. The OTA is 80 um wide under a 111 um array, so about 17% of the core's box is empty, and its
+MIM capacitors sit beside its devices. Redrawing it at the array's width with its capacitors over
+its devices is left to the work that draws the remaining blocks. DRC (the kit's KLayout deck and
+Magic's full rules) and LVS pass for every drawn cell in both analog configurations.
+`scripts/layout_matching.py` checks the drawn matching on the built GDS in `make test`: each set's
+Cs and Cf centroids per side, the dummy ring on avss, set B as the mirror of set A and the input
+pair's common centroid (design notes, Matching that nothing checked).
+
+| Part | Area | Source |
+|---|---|---|
+| MDAC core, drawn | 26,579 um2 | drawn |
+| Bias, drawn | 6,619 um2 | drawn |
+| Supply decoupling of `laiqor_analog`, MOS gate area (120 units on avdd, 24 on dvdd, 20 x 5 um) | 14,400 um2 | gate area, not drawn |
+| Reference and vcm decoupling, three 7 pF MIM capacitors | 10,800 um2 | MIM area, not drawn, planned over the MOS decoupling |
+| Clock generator, phase drivers, sub-ADC and decision buffers | about 6,600 um2 | estimate, four times their device area |
+| Analog macro, MIM over the MOS decoupling | about 54,200 um2 | sum, against 0.05 mm2 in the plan |
+
+With the bias and the decoupling the macro passes the plan's 0.05 mm2 before the comparators,
+clocks and phase drivers are drawn. The decoupling's drawn area will be larger than its gate area.
 
 ## Crossed corners
 
@@ -425,13 +452,13 @@ would leave the staircase at about 0.6 of its time, still over its budget, so th
 |---|---|
 | `xschem/` | leaf cells (xschem) |
 | `spice/` | levels above the leaves (hand-written SPICE) |
-| `rtl/`, `tb/` | sequencer, co-simulation wrapper, self-checking and reset benches |
+| `rtl/`, `tb/` | sequencer, its clock-gate wrapper, co-simulation wrapper, self-checking and reset benches |
 | `model/` | the error model, its parameters from the block runs, the compensation fixed point, the fit and the `model` bench (Python) |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice decks |
 | `layout/` | Magic scripts of the drawn cells |
 | `corners/` | the crossed-corner configuration, outside CI |
-| `scripts/` | the staircase post script, the logic bench runner, the flow bench, the crossed-corner runner, the layout and datasheet plot scripts, the device-area count, and the core's flat extraction with its finger-joining step |
+| `scripts/` | the staircase post script, the logic bench runner, the flow bench, the crossed-corner runner, the layout and datasheet plot scripts, the device-area count, the layout matching check, and the core's flat extraction with its finger-joining step and the straps between its leaves |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest tests, planted faults (`faults/`), project-written inputs (`cases/`) |
 | `doc/` | datasheet, design review, design notes, layout pictures and the datasheet's plots |
