@@ -6,9 +6,10 @@ Supply rejection of the MDAC held in amplify, 1 MHz ripple on avdd
 .param ripple=0.01
 .csparam ripple_v={ripple}
 
-* The response is a few microvolts on a 0.76 V residue, taken as the difference of two runs: at the
-* default reltol of 1e-3 the figure moved by up to 10 dB. It stops moving from 1e-5 on.
-.param tolerance=1e-7
+* The response is a few microvolts on a 0.76 V residue, taken as the difference of two runs, so the
+* solver's tolerance must sit well below it: the figure moved by 1 dB between reltol 1e-4 and 1e-5
+* and by under 0.01 dB from 1e-6 to 1e-8.
+.param tolerance=1e-6
 .csparam tolerance_set={tolerance}
 vsupply avdd 0 dc {vdd} sin({vdd} {ripple} 1meg 602.00n)
 xbias avdd 0 ibias bias_spare_sink bias_spare_zero bias_spare_one vcmi laiqor_bias
@@ -33,8 +34,11 @@ rinp vinp_pin vinp 1k
 vinn_source vinn_pin 0 0.71
 rinn vinn_pin vinn 1k
 
-* gate drive from avdd: set a tracks, then amplifies until the end, set b samples the output
-va_topcm a_topcm_source 0 pwl(0 0 2.00n 0 2.50n {vdd} 163.17n {vdd} 163.67n 0 335.33n 0
+* Gate drive from avdd: set a tracks, then amplifies until the end, set b samples the output. The
+* gates start in their first idle half, so the operating point already holds the summing nodes and
+* top plates at vcmi. Started with those switches open, the floating nodes took whatever level the
+* solver found and pulled vcmi off at the first reset, and the figure followed the solver's path.
+va_topcm a_topcm_source 0 pwl(0 {vdd} 163.17n {vdd} 163.67n 0 335.33n 0
 + 335.83n {vdd} 496.50n {vdd} 497.00n 0)
 ra_topcm a_topcm_source a_topcm_in 200
 xdrive_a_topcm a_topcm_in 0 0 avdd avdd a_topcm sky130_fd_sc_hd__buf_2
@@ -42,11 +46,11 @@ va_topsum a_topsum_source 0 pwl(0 0 168.67n 0 169.17n {vdd} 331.33n {vdd} 331.83
 + 502.50n {vdd} 3122.00n {vdd} 3122.50n 0)
 ra_topsum a_topsum_source a_topsum_in 200
 xdrive_a_topsum a_topsum_in 0 0 avdd avdd a_topsum sky130_fd_sc_hd__buf_2
-va_vin a_vin_source 0 pwl(0 0 2.00n 0 2.50n {vdd} 164.67n {vdd} 165.17n 0 335.33n 0 335.83n {vdd}
+va_vin a_vin_source 0 pwl(0 {vdd} 164.67n {vdd} 165.17n 0 335.33n 0 335.83n {vdd}
 + 498.00n {vdd} 498.50n 0)
 ra_vin a_vin_source a_vin_in 200
 xdrive_a_vin a_vin_in 0 0 avdd avdd a_vin sky130_fd_sc_hd__buf_2
-va_vin_b a_vin_b_source 0 pwl(0 {vdd} 2.00n {vdd} 2.50n 0 164.67n 0 165.17n {vdd} 335.33n {vdd}
+va_vin_b a_vin_b_source 0 pwl(0 0 164.67n 0 165.17n {vdd} 335.33n {vdd}
 + 335.83n 0 498.00n 0 498.50n {vdd})
 ra_vin_b a_vin_b_source a_vin_b_in 200
 xdrive_a_vin_b a_vin_b_in 0 0 avdd avdd a_vin_b sky130_fd_sc_hd__buf_2
@@ -90,7 +94,7 @@ xdrive_a_rst a_rst_in 0 0 avdd avdd a_rst sky130_fd_sc_hd__buf_2
 va_rst_b a_rst_b_source 0 pwl(0 {vdd})
 ra_rst_b a_rst_b_source a_rst_b_in 200
 xdrive_a_rst_b a_rst_b_in 0 0 avdd avdd a_rst_b sky130_fd_sc_hd__buf_2
-vb_topcm b_topcm_source 0 pwl(0 0 2.00n 0 2.50n {vdd} 164.67n {vdd} 165.17n 0 168.67n 0
+vb_topcm b_topcm_source 0 pwl(0 {vdd} 164.67n {vdd} 165.17n 0 168.67n 0
 + 169.17n {vdd} 329.83n {vdd} 330.33n 0 335.33n 0 335.83n {vdd} 498.00n {vdd} 498.50n 0 502.00n 0
 + 502.50n {vdd} 3120.50n {vdd} 3121.00n 0)
 rb_topcm b_topcm_source b_topcm_in 200
@@ -138,19 +142,19 @@ xdrive_b_dacm b_dacm_in 0 0 avdd avdd b_dacm sky130_fd_sc_hd__buf_2
 vb_dacm_b b_dacm_b_source 0 pwl(0 {vdd})
 rb_dacm_b b_dacm_b_source b_dacm_b_in 200
 xdrive_b_dacm_b b_dacm_b_in 0 0 avdd avdd b_dacm_b sky130_fd_sc_hd__buf_2
-vb_rst b_rst_source 0 pwl(0 0 2.00n 0 2.50n {vdd} 164.67n {vdd} 165.17n 0 335.33n 0 335.83n {vdd}
+vb_rst b_rst_source 0 pwl(0 {vdd} 164.67n {vdd} 165.17n 0 335.33n 0 335.83n {vdd}
 + 498.00n {vdd} 498.50n 0)
 rb_rst b_rst_source b_rst_in 200
 xdrive_b_rst b_rst_in 0 0 avdd avdd b_rst sky130_fd_sc_hd__buf_2
-vb_rst_b b_rst_b_source 0 pwl(0 {vdd} 2.00n {vdd} 2.50n 0 164.67n 0 165.17n {vdd} 335.33n {vdd}
+vb_rst_b b_rst_b_source 0 pwl(0 0 164.67n 0 165.17n {vdd} 335.33n {vdd}
 + 335.83n 0 498.00n 0 498.50n {vdd})
 rb_rst_b b_rst_b_source b_rst_b_in 200
 xdrive_b_rst_b b_rst_b_in 0 0 avdd avdd b_rst_b sky130_fd_sc_hd__buf_2
-votarst otarst_source 0 pwl(0 0 2.00n 0 2.50n {vdd} 164.67n {vdd} 165.17n 0 335.33n 0 335.83n {vdd}
+votarst otarst_source 0 pwl(0 {vdd} 164.67n {vdd} 165.17n 0 335.33n 0 335.83n {vdd}
 + 498.00n {vdd} 498.50n 0)
 rotarst otarst_source otarst_in 200
 xdrive_otarst otarst_in 0 0 avdd avdd otarst sky130_fd_sc_hd__buf_2
-votarst_b otarst_b_source 0 pwl(0 {vdd} 2.00n {vdd} 2.50n 0 164.67n 0 165.17n {vdd} 335.33n {vdd}
+votarst_b otarst_b_source 0 pwl(0 0 164.67n 0 165.17n {vdd} 335.33n {vdd}
 + 335.83n 0 498.00n 0 498.50n {vdd})
 rotarst_b otarst_b_source otarst_b_in 200
 xdrive_otarst_b otarst_b_in 0 0 avdd avdd otarst_b sky130_fd_sc_hd__buf_2
@@ -158,7 +162,7 @@ vota_ph1 ota_ph1_source 0 pwl(0 0 168.67n 0 169.17n {vdd} 331.33n {vdd} 331.83n 
 + 502.50n {vdd} 3122.00n {vdd} 3122.50n 0)
 rota_ph1 ota_ph1_source ota_ph1_in 200
 xdrive_ota_ph1 ota_ph1_in 0 0 avdd avdd ota_ph1 sky130_fd_sc_hd__buf_2
-vota_ph2 ota_ph2_source 0 pwl(0 0 2.00n 0 2.50n {vdd} 164.67n {vdd} 165.17n 0 335.33n 0
+vota_ph2 ota_ph2_source 0 pwl(0 {vdd} 164.67n {vdd} 165.17n 0 335.33n 0
 + 335.83n {vdd} 498.00n {vdd} 498.50n 0)
 rota_ph2 ota_ph2_source ota_ph2_in 200
 xdrive_ota_ph2 ota_ph2_in 0 0 avdd avdd ota_ph2 sky130_fd_sc_hd__buf_2

@@ -81,29 +81,36 @@ Flow output delays timed to the wrong latch (2026-12-21)
    coef_shift into the shadow set); 79.6 ns is what a falling-edge output's quarter-period budget
    leaves, though that report was not kept. Both are met.
 
-Supply rejection read at an unconverged tolerance (2026-12-22)
+Supply rejection that followed the solver's path (2026-12-22)
    The ``psrr`` figure is the difference of two transient runs, with and without ripple, and the
-   response is a few microvolts on a held residue of 0.76 V. ngspice accepts a Newton step when
-   each node moves less than reltol times its voltage, about 9 uV at reltol 1e-5, so the response
-   sat inside the solver's tolerance. The bench now runs at reltol 1e-7 with abstol 1e-14 and vntol
-   1e-8, where its figure has stopped moving. The runs below were made with copies of the bench
-   deck, with the sub-ADC load, through ``signoff sim ... --at tolerance=...`` (2026-12-22, working
-   tree after commit c763c4d), in dB:
+   response is a few microvolts on a held residue of 0.76 V. Rerun at tighter tolerances it moved by
+   up to 7 dB, but not in order: at tt it read 61.6 dB at reltol 1e-5 and 68.9 dB at 1e-6, and one
+   mismatch sample read 64.6 dB at 1e-6 and 70.9 dB at 1e-7 and 1e-8 while the other seven moved by
+   under 0.1 dB. Each jump came with the operating point. The gates started low, so the summing
+   nodes and set A's top plates floated in it. Newton's method left them at 0.05 V, and at tighter
+   tolerances, where Newton failed and ngspice fell back to a transient operating point, they sat at
+   1.36 V. The first idle half joined them to vcmi, which took their charge, and the held state
+   followed. Every gate now starts in its first idle half, so the operating point holds those nodes
+   at vcmi, Newton converges at every tolerance, and the figure no longer depends on how the point was
+   found. The same start was given to the ``settle`` bench.
+
+   The tolerance still matters, because ngspice accepts a Newton step when each node moves by less
+   than reltol times its voltage, about 9 uV at 1e-5. The bench runs at reltol 1e-6 with abstol
+   1e-14 and vntol 1e-8. The runs below were made with the bench's deck through ``signoff sim ...
+   --at tolerance=...`` (2026-12-22, working tree after commit 4899e52), in dB:
 
    ======== ====== ======= ====== ===============
    reltol   tt     ss_cold ff_hot 8 samples at tt
    ======== ====== ======= ====== ===============
-   1e-3     61.58  72.77   72.92
-   1e-4     61.84  68.29   65.98
-   1e-5     61.57  67.20   64.62
-   1e-6     68.88  67.20   64.62  64.55 to 69.81
-   1e-7     68.94  67.20   64.62  67.04 to 70.91
-   1e-8     68.94  67.20   64.62  67.05 to 70.91
+   1e-4     67.00  70.08   65.45
+   1e-5     67.87  69.70   64.44
+   1e-6     67.90  69.68   64.44  SAMPLES_1E6
+   1e-8     67.90  69.69   64.44  SAMPLES_1E8
    ======== ====== ======= ====== ===============
 
-   At 1e-6 one mismatch sample read 64.55 dB and 70.91 dB at 1e-7 and 1e-8, while the other seven
-   moved by less than 0.1 dB, so 1e-6 was not enough. Doubling the ripple to 20 mV at 1e-7 gave
-   DOUBLING_TEXT The run at 1e-7 takes about 1.5 times the CPU time of one at 1e-5.
+   Doubling the ripple to 20 mV at 1e-6 gave DOUBLING_NEW times the response, so the
+   response is linear and the figure does not depend on the ripple. With the old start the default
+   tolerance had given 2.39 times. At 1e-6 the run takes about 1.5 times the CPU time of one at 1e-5.
 
 Options lost at reset (2026-12-22)
    ``reset`` between the two ``psrr`` runs re-reads the circuit and drops every option set with
@@ -124,6 +131,33 @@ Clock gate with an unknown enable (2026-12-22)
    own model of the cell, that copy reads 2012 unknown outputs, because the kit's latch passes an
    unknown enable on, and a floating coef_shift or coef_load would clock a bank at random on silicon
    too. The datasheet requires those pins to be driven or tied.
+
+Slowest gate edge read the time step (2026-12-22)
+   The ``phase_driver`` bench printed slowest 10 to 90% gate edges of 0.62 to 0.82 ns, with tt
+   slower than ss_cold once the core was its load. ngspice had taken single 0.5 ns steps across the
+   edges, so the figure interpolated between two time points. The bench now sets trtol to 1 before
+   its transient. The slowest edge (a_vin_b, on about 300 fF of PMOS gate) reads 0.224, 0.307 and
+   0.210 ns at tt, ss_cold and ff_hot, within 0.001 ns of a run with a 25 ps maximum step, for about
+   30% more CPU time.
+
+Clock benches loaded with estimates (2026-12-22)
+   The ``clocks`` and ``phase_driver`` benches loaded every gate net of the array with a 150 fF MIM
+   capacitor and the OTA's phases with 34 fF, where the extraction gives 25 to 40 fF on the NMOS
+   gate nets, 110 to 300 fF on the PMOS ones and about 8 fF on the phases. Both benches now drive the
+   extracted core itself, with its bias, references and the sub-ADC. The phase figures moved by less
+   than 0.07 ns, the gate non-overlap by up to 0.16 ns, and the clock path's supply current fell
+   from 25.9 to 13.2 uA at tt (``signoff sim`` at each corner and at ff -40 C, 2026-12-22, working
+   tree after commit c763c4d).
+
+Clock wire loads from the core's size (2026-12-22)
+   The clock generator's wire loads were 10 fF on ph1 and ph2 and 5 fF on the early phases, light
+   for nets that cross the core (2.07 ns of non-overlap at ff -40 C against the 2 ns row). They are
+   now sized from the drawn core (116.5 x 228.2 um) and the kit's nominal metal2 capacitance in
+   Magic's tech file (0.16 fF/um for a 0.3 um wire beside a neighbour): ph1 and ph2 70 fF for about
+   450 um each, ph1e and ph2e 35 fF, the strobe 10 fF. The plan places no block of the clock path,
+   so the lengths assume a phase driver along each side of the array and the clock generator west
+   of the OTA. The heavier loads raised every non-overlap a little, because the gap delays start
+   from the loaded phases (2.14 ns at ff -40 C, 2.20 ns with the core as load).
 
 Whole converter
 ---------------

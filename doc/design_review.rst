@@ -377,8 +377,10 @@ remaining blocks' layout.
      - serious
      - The psrr figure has not converged at ngspice's default tolerance: ss_cold read 76.8 dB signed
        off against 67.2 dB at reltol 1e-5, and tt 66.5 dB against 61.6 dB.
-     - The psrr bench runs at reltol 1e-7 (abstol 1e-14, vntol 1e-8) and sets those options again
-       after its ``reset``, which drops them. Its figure moves by less than 0.01 dB to 1e-8 at
-       every corner and sample, and doubles its response with twice the ripple.
+     - The psrr and settle benches start from an operating point with the gates in their first idle
+       half, so no node floats in it; the figure had followed the solver's path to that point (61.6
+       against 68.9 dB at tt). psrr runs at reltol 1e-6 (abstol 1e-14, vntol 1e-8) and sets those
+       options again after its ``reset``, which drops them. Its figure moves by under 0.01 dB from
+       1e-6 to 1e-8 at every corner, and its response doubles with twice the ripple.
      - ``supply_rejection`` and ``supply_rejection_mismatch`` rows; design notes, Supply rejection
        read at an unconverged tolerance.
