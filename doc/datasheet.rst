@@ -183,12 +183,12 @@ restores the state afterwards.
      - 4.90 us
      - 4.90 us
      - 4.90 us
-     - run A, core and bias extracted
+     - run B, core and bias extracted
    * - Bias start-up to half current, after avdd reaches 90%, worst of a 100 ns and a 100 us ramp
      - 0.068 us
      - 0.113 us
      - 0.045 us
-     - run A, extracted
+     - run B, extracted
    * - First latch lost with the clock stopped
      - 0.25 ms or more
      - 0.25 ms or more
@@ -303,7 +303,7 @@ Every figure below names one of these runs. The corners are tt (1.8 V, 27 C), ss
 -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C), with ``dvdd`` at the supply of
 the corner. In the converter runs the MDAC core (OTA and capacitor array) and the bias are
 extracted from their layout with capacitance; the clock generator, phase drivers and sub-ADC are
-simulated on their schematics with estimated wire loads, and the sequencer runs in Icarus Verilog
+simulated on their schematics with wire loads from a floorplan estimate, and the sequencer runs in Icarus Verilog
 in co-simulation. Converter runs feed the input through 1 kOhm a side and the supplies, references
 and ``vcm`` through 10 Ohm and 2 nH a pin.
 
@@ -315,14 +315,14 @@ and ``vcm`` through 10 Ohm and 2 nH a pin.
      - Command
      - Date
      - Tree
-   * - A
+   * - B
      - ``.ci/run`` in a clean clone, which ran ``signoff run`` on each configuration (all three
        SIGNOFF PASS); the plots are drawn from its run folders by ``make plots``
-     - 2026-12-21
-     - commit 94f843f
+     - 2026-12-22
+     - commit 532f9fd
    * - M
      - ``signoff sim signoff/laiqor.toml model --corner C --samples 0`` at each corner, and with
-       ``--corner tt --samples 8``; the spectrum plot is drawn from its tt folder by ``make plots``
+       ``--corner tt --samples 8``; run B's model bench printed the same figures
      - 2026-12-21
      - commit 2fc6228, whose model bench reads the top-plate switch at its whole resistance
    * - E
@@ -392,74 +392,89 @@ Conversion
    * - Staircase code error after redundancy correction and an endpoint fit, before compensation
      - ±3 LSB
      - 0.47 LSB
-     - 0.57 LSB
+     - 0.53 LSB
      - 0.47 LSB
-     - run A, extracted core and bias
+     - run B, extracted core and bias
    * - The same, 8 mismatch samples at tt
      - ±3 LSB
-     - 0.40 to 0.70 LSB
+     - 0.40 to 0.47 LSB
      - 
      - 
-     - run A, extracted core and bias
-   * - Residue error 150 ns after a 0.8 V step
+     - run B, extracted core and bias
+   * - Error of the first conversion after reset, at -0.5 V
+     - 
+     - -0.43 LSB
+     - -0.43 LSB
+     - -0.43 LSB
+     - run B, extracted core and bias
+   * - Residue error 150 ns after a 0.8 V step, with the sub-ADC as load
      - 0.6 mV
-     - 0.0137 mV
-     - 0.0130 mV
-     - 0.0010 mV
-     - run A, extracted
+     - below 0.0001 mV
+     - 0.0026 mV
+     - 0.0005 mV
+     - run B, extracted core and bias, sub-ADC schematic
+   * - The same, drawn core alone with 65 fF a side for the sub-ADC
+     - 0.6 mV
+     - below 0.0001 mV
+     - 0.0062 mV
+     - 0.0005 mV
+     - run B, extracted
    * - Phase margin, gain-of-2 loop
      - 60 deg
-     - 68.9 deg
-     - 71.4 deg
-     - 65.6 deg
-     - run A, extracted
+     - 68.3 deg
+     - 70.9 deg
+     - 65.0 deg
+     - run B, extracted leaves and straps, sub-ADC schematic
    * - Common-mode loop phase margin
      - 45 deg
-     - 61.1 deg
-     - 62.7 deg
-     - 57.0 deg
-     - run A, extracted
+     - 60.7 deg
+     - 62.2 deg
+     - 56.5 deg
+     - run B, extracted leaves and straps, sub-ADC schematic
    * - Supply rejection at 1 MHz, clock held in amplify, input-referred
      - 50 dB
-     - 66.5 dB
-     - 76.8 dB
-     - 66.1 dB
-     - run A, extracted (see Not verified)
+     - 67.9 dB
+     - 69.7 dB
+     - 64.4 dB
+     - run B, extracted core and bias, sub-ADC schematic
    * - The same, 8 mismatch samples at tt
      - 50 dB
-     - 57.4 to 71.0 dB
+     - 65.5 to 70.1 dB
      - 
      - 
-     - run A, extracted (see Not verified)
+     - run B, extracted core and bias, sub-ADC schematic
    * - OTA DC gain, lowest over ±0.4 V a side
      - 66 dB
      - 71.4 dB
      - 72.1 dB
      - 68.4 dB
-     - run A, extracted
+     - run B, extracted
    * - Amplify half
      - 150 ns
      - 163.4 ns
-     - 161.8 ns
+     - 161.7 ns
      - 164.1 ns
-     - run A, schematic
+     - run B, schematic, driving the extracted core
    * - Comparator decision time, 1 mV overdrive
      - 10 ns
      - 1.09 ns
-     - 1.53 ns
-     - 0.94 ns
-     - run A, schematic
+     - 1.54 ns
+     - 0.95 ns
+     - run B, schematic
    * - Sub-ADC thresholds
      - ±0.2 V within 50 mV
      - ±199.3 mV
      - ±199.5 mV
      - ±198.7 mV
-     - run A, schematic
+     - run B, schematic
 
-The staircase at tt (run A) reads 26, 192, 384, 493, 532, 641, 833 and 999 at -0.76, -0.5, -0.2,
--0.03, +0.03, +0.2, +0.5 and +0.76 V. The ideal transfer is 512 + 640 V codes. The plots below are
-drawn from run A: the staircase at the three corners and the eight mismatch samples, with its error
-after the endpoint fit, the residue settling and the loop gain at the three corners.
+The staircase at tt (run B) converts -0.5, -0.76, -0.2, -0.03, +0.03, +0.2, +0.5 and +0.76 V in
+that order and reads 192, 26, 384, 493, 532, 641, 833 and 999. The first level converted after
+reset lies inside the endpoint fit, so a wrong reset state would show in its code. The ideal
+transfer is 512 + 640 V codes. At tt the residue 150 ns into the amplify half equals its final
+value to the bench's seven digits. The plots below are drawn from run B: the staircase at the
+three corners and the eight mismatch samples, with its error after the endpoint fit, the residue
+settling and the loop gain at the three corners.
 
 .. image:: laiqor_staircase.png
    :alt: staircase codes against input level with the ideal line
@@ -614,15 +629,15 @@ Input
      - ff_hot
      - Source
    * - Average current into ``vinp``, staircase from -0.76 to +0.76 V
-     - 0.020 uA
-     - 0.020 uA
-     - 0.021 uA
-     - run A, extracted core and bias
+     - 0.015 uA
+     - 0.014 uA
+     - 0.016 uA
+     - run B, extracted core and bias
    * - Average current into ``vinn``, same run
-     - -0.014 uA
-     - -0.016 uA
-     - -0.012 uA
-     - run A, extracted core and bias
+     - -0.009 uA
+     - -0.010 uA
+     - -0.006 uA
+     - run B, extracted core and bias
    * - Largest source resistance a side for 0.5 LSB of tracking error
      - 22.45 kOhm
      - 19.57 kOhm
@@ -655,58 +670,66 @@ source; a negative current is returned to it.
      - 0.50 mW
      - 0.29 mW
      - 0.97 mW
-     - run A, extracted core and bias
+     - run B, extracted core and bias
    * - ``avdd`` current
      - 
-     - 275.1 uA
-     - 176.3 uA
-     - 487.3 uA
-     - run A
+     - 276.1 uA
+     - 177.2 uA
+     - 488.4 uA
+     - run B
    * - ``dvdd`` current of the analog part
      - 
      - 0.18 uA
      - 0.16 uA
      - 0.28 uA
-     - run A
+     - run B
    * - Sequencer power, flow's default switching activity
      - 
      - 
-     - 0.333 mW (slow)
-     - 0.612 mW (fast)
-     - run A, routed
+     - 0.287 mW (slow)
+     - 0.527 mW (fast)
+     - run B, routed
+   * - Sequencer power while converting, coefficient pins still
+     - 
+     - 
+     - 0.070 mW (slow)
+     - 0.187 mW (fast)
+     - run B, routed
    * - ``vrefp`` current
      - 
      - 10.7 uA
      - 9.8 uA
      - 11.7 uA
-     - run A
+     - run B
    * - ``vrefn`` current
      - 
      - -10.7 uA
      - -9.8 uA
      - -11.7 uA
-     - run A
+     - run B
    * - ``vcm`` current while converting
      - 
      - -0.09 uA
      - -0.07 uA
      - -0.12 uA
-     - run A
+     - run B
    * - Current ``vcm`` must sink in reset
      - 
      - 154 uA
-     - 86 uA
+     - 88 uA
      - 281 uA
-     - run A
+     - run B
 
 The ``vrefp`` and ``vrefn`` currents are equal and opposite, as the sub-ADC's threshold ladder
 between the two pins would draw them. The reset sink current is averaged over the last whole
 period before ``rst_n`` rises, and flows from the OTA's held outputs into ``vcm``.
 
 The sequencer is timed and its power reported at the kit's slow (ss, -40 C, 1.60 V) and fast (ff,
-100 C, 1.95 V) Liberty corners, not at tt. If its power at tt lies between the two, the macro
-takes 0.83 to 1.11 mW at tt. The sequencer's figures use the flow's default switching activity,
-not that of a conversion.
+100 C, 1.95 V) Liberty corners, not at tt. The flow's default switching activity takes
+``coef_shift`` to be high about half the time, so it clocks the coefficient banks almost as often as
+the hold multiplexers did. While converting the coefficient pins are still and both banks' clocks
+stop, which the second sequencer row gives. If the sequencer's power at tt lies between its two
+corners, the macro takes 0.57 to 0.69 mW at tt while converting.
 
 Area
 ~~~~
@@ -720,10 +743,10 @@ Area
      - Source
    * - MDAC core ``laiqor_mdac`` (OTA and array), 116.5 x 228.2 um
      - 26,579 um²
-     - run A, drawn
+     - run B, drawn
    * - Bias ``laiqor_bias``, 104.4 x 63.4 um
      - 6,619 um²
-     - run A, drawn
+     - run B, drawn
    * - Supply decoupling, MOS gate area (12,000 um² on ``avdd``, 2,400 um² on ``dvdd``)
      - 14,400 um²
      - run F, gate area from ``laiqor_analog``, not drawn
@@ -736,9 +759,9 @@ Area
    * - Analog macro, MIM decoupling over the MOS decoupling
      - about 54,200 um² (estimate)
      - sum of the rows above but the MIM decoupling, against 0.05 mm² planned
-   * - Sequencer, standard-cell area
-     - 69,538 um²
-     - run A, routed, against 0.03 mm² planned
+   * - Sequencer, standard-cell area, two clock-gated coefficient banks
+     - 59,855 um²
+     - run B, routed, against 0.03 mm² planned (69,538 um² before the clock gating)
 
 The blocks that are not drawn are estimated from their device areas (gate area, resistor bodies
 and MIM plates), which are 306 um² for the clock generator (66 transistors), 71 um² for the two
@@ -757,6 +780,8 @@ Not verified
 
 - The clock generator, phase drivers, sub-ADC and decision buffers are not drawn. Their figures
   come from schematics with wire loads from a floorplan estimate, and their area is an estimate.
+- The crossed corners were run before the sub-ADC and the core became the benches' loads and before
+  psrr's start and tolerance were repaired, and were not run again since.
 - At the crossed corners, run outside CI with ``make crossings``, the OTA's DC gain at ff_hot_low
   (ff, 1.62 V, 125 C) is 65.2 dB against the 66 dB budget line, and at ss_cold_rc_low (ss, low R
   and C, 1.62 V, -40 C) no DC operating point in the working state is found, so the OTA gain and

@@ -104,24 +104,48 @@ Supply rejection that followed the solver's path (2026-12-22)
    ======== ====== ======= ====== ===============
    1e-4     67.00  70.08   65.45
    1e-5     67.87  69.70   64.44
-   1e-6     67.90  69.68   64.44  SAMPLES_1E6
-   1e-8     67.90  69.69   64.44  SAMPLES_1E8
+   1e-6     67.90  69.68   64.44  65.47 to 70.12
+   1e-8     67.90  69.69   64.44  65.47 to 70.12
    ======== ====== ======= ====== ===============
 
-   Doubling the ripple to 20 mV at 1e-6 gave DOUBLING_NEW times the response, so the
-   response is linear and the figure does not depend on the ripple. With the old start the default
-   tolerance had given 2.39 times. At 1e-6 the run takes about 1.5 times the CPU time of one at 1e-5.
+   Every sample moved by at most 0.0011 dB from 1e-6 to 1e-8. Doubling the ripple to 20 mV gave
+   2.0008, 2.0000 and 2.0018 times the response at tt (reltol 1e-7), ss_cold and ff_hot (1e-6), and
+   2.0002 to 2.0014 times on the eight samples (1e-7, against 1e-6), so the response is linear and
+   the figure does not depend on the ripple. With the old start the default tolerance had given
+   2.39 times (Design review, Review of the drawn core and the model's first cut, D13). With two runs at once, a run at tt took 55 CPU-seconds at 1e-5 and 90 at 1e-7.
 
 Options lost at reset (2026-12-22)
    ``reset`` between the two ``psrr`` runs re-reads the circuit and drops every option set with
    ``option`` in the control block, so the quiet run went back to the default tolerance while the
    rippled run used the tight one. The deck sets the options again after ``reset``.
 
+Sub-ADC load in the drawn core's own configuration (2026-12-22)
+   With the sub-ADC as the ``settle`` bench's load, ``signoff/laiqor_mdac.toml`` failed its
+   residue_settling row with "laiqor_sub_adc_mux, laiqor_comparator has no layout yet; met on the
+   schematic", because a configuration of kind analog signs off drawn cells only, and
+   ``layout = ""`` on those cells did not change that. The drawn core's configuration now runs
+   ``benches/settle_core.sp``, the same drive (``benches/settle_drive.inc``) with two MIM
+   capacitors of about 65 fF for the sub-ADC's input (mux hold capacitor, wiring and two comparator
+   gates, as the design review counts them). ``signoff/laiqor.toml`` runs ``benches/settle.sp``
+   with the sub-ADC itself. The lumped load stays until the sub-ADC is drawn.
+
 Sub-ADC select latch in a static bench (2026-12-22)
    With the sub-ADC added to the ``loop`` bench and both phases held still, its select latch, open
    only while ph2 is high, never opened, and the first run had the mux tracking VIN instead of the
    outputs. The bench holds the sub-ADC's ph2 high, which reaches nothing else in it, and voids the
    margins unless the mux tracks the outputs.
+
+Coefficient banks clocked every period (2026-12-22)
+   The routed sequencer held the 54 coefficients twice in 1,329 reset flip-flops with 1,302 hold
+   multiplexers, all clocked at 3 MHz: 69,538 um2, and 0.333 and 0.612 mW at the slow and fast
+   corners in the flow's power report, as much as the whole analog macro. Each bank is now clocked
+   through the kit's clock gate, the shadow bank while coef_shift is high and the working bank only
+   at the copy, and the multiplexers are gone (4 mux2 cells remain). The routed sequencer takes
+   59,855 um2 in a 380 um die, and 0.070 and 0.187 mW while converting with the coefficient pins
+   still, against 0.301 and 0.563 mW before (``flow`` bench in ``.ci/run`` on commit 532f9fd; the
+   ungated figures from the flow on commit c763c4d). The banks keep their asynchronous reset flip-
+   flops, which hold most of the remaining area. The flow's default activity, which takes
+   coef_shift high half the time, still reads 0.287 and 0.527 mW.
 
 Clock gate with an unknown enable (2026-12-22)
    With the coefficient banks clocked through the kit's clock gate, the gate's behaviour for an
@@ -232,7 +256,7 @@ vcmi after reset and while converting (2026-12-22)
 
    While converting vcmi moves by 25 mV at most, so its level is the one the OTA was sized and
    measured at, and it gets neither a larger capacitor nor a buffer. The summing nodes end the
-   amplify half up to about 80 mV below vcmi, from the top-plate switches' charge. A trial outside
+   amplify half up to about 80 mV below vcmi; the cause was not traced. A trial outside
    the project on a copy of the ``ota_gain`` deck, with the inputs moved from vcmi in 25 mV steps,
    kept 66 dB at every output level from 175 mV below to 150 mV above vcmi at tt, and from 100 mV
    below (66.2 dB) at ff_hot, where 80 mV below reads about 66.7 dB against 68.4 dB at vcmi. That

@@ -316,7 +316,9 @@ remaining blocks' layout.
      - settle, psrr and loop load the core with ``laiqor_sub_adc`` (mux, ladder and comparators) in
        place of 20 fF, driven as in the converter: settle and psrr with their mux tracking in ph1
        and their comparators strobed, loop with the mux tracking the outputs. clocks and
-       phase_driver drive the core itself in place of 150 fF capacitors.
+       phase_driver drive the core itself in place of 150 fF capacitors. The drawn core's own
+       configuration, which signs off drawn cells only, keeps about 65 fF of MIM a side for the
+       sub-ADC until it is drawn.
      - ``settle``, ``psrr`` and ``loop`` at every corner (and psrr over the 8 samples); ``clocks``
        and ``phase_driver`` at every corner.
    * - D8

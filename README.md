@@ -40,43 +40,46 @@ after extraction is judged on their extracted netlists. The datasheet is `doc/da
 
 ## Results
 
-Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-21
-(commit 94f843f), with a read-only copy of the shared folder beside it and an empty HOME, which ran
-`signoff run` on each configuration: SIGNOFF PASS for `signoff/laiqor.toml` (32 of 32 rows, planted
+Unless a row says otherwise, the run is `.ci/run` in a clean clone of this tree on 2026-12-22
+(commit 532f9fd), with a read-only copy of the shared folder beside it and an empty HOME, which ran
+`signoff run` on each configuration: SIGNOFF PASS for `signoff/laiqor.toml` (33 of 33 rows, planted
 faults 3 of 3), `signoff/laiqor_mdac.toml` and `signoff/laiqor_bias.toml`. Rows marked extracted
 come from the drawn core (`laiqor_mdac`, flattened with its straps and extracted by
 `make extracted`, which joins the fingers of each device), the drawn bias and the kit's gate-drive
 buffers, all extracted with their capacitance. The conversion rows run the whole converter with the
 core and the bias extracted and the clock generator, phase drivers and sub-ADC on their schematics.
-The model rows come from the error model, whose parameters the `model` bench takes from block runs
-of the extracted core, OTA and bias and the sub-ADC's schematic at the same corner and sample. They
-were taken again after a fix to the model's switch run (design notes, Top-plate switch read at half
-its resistance), with `signoff sim signoff/laiqor.toml model` at each corner and over the 8 samples
-on the tree of commit 2fc6228, which changes only the model bench's files against 94f843f.
+The settle, psrr and loop benches load the core with the sub-ADC's schematic, and the clocks and
+phase-driver benches drive the extracted core. The model rows come from the error model, whose
+parameters the `model` bench takes from block runs of the extracted core, OTA and bias and the
+sub-ADC's schematic at the same corner and sample.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.47 LSB | 0.57 LSB | 0.47 LSB | transistors, core and bias extracted |
-| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.70 LSB | | | transistors, core and bias extracted |
+| Staircase code error after redundancy and endpoint fit | ±3 LSB | 0.47 LSB | 0.53 LSB | 0.47 LSB | transistors, core and bias extracted |
+| Staircase code error, 8 mismatch samples at tt | ±3 LSB | 0.40 to 0.47 LSB | | | transistors, core and bias extracted |
+| First conversion after reset, error at -0.5 V | | -0.43 LSB | -0.43 LSB | -0.43 LSB | transistors, core and bias extracted |
 | Supply power while converting | 2 mW (tt) | 0.50 mW | 0.29 mW | 0.97 mW | transistors, core and bias extracted |
-| Residue error 150 ns after a 0.8 V step | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
-| Residue error, drawn core alone (`laiqor_mdac.toml`) | 0.6 mV | 0.0137 mV | 0.0130 mV | 0.0010 mV | extracted |
-| Phase margin, gain-of-2 loop | 60 deg | 68.9 deg | 71.4 deg | 65.6 deg | extracted leaves with the straps' capacitance |
-| Loop crossover |  | 22.6 MHz | 18.3 MHz | 27.8 MHz | extracted |
-| Common-mode loop phase margin | 45 deg | 61.1 deg | 62.7 deg | 57.0 deg | extracted |
+| Residue error 150 ns after a 0.8 V step, with the sub-ADC as load | 0.6 mV | below 0.0001 mV | 0.0026 mV | 0.0005 mV | extracted, sub-ADC schematic |
+| Residue error, drawn core alone (`laiqor_mdac.toml`), 65 fF a side for the sub-ADC | 0.6 mV | below 0.0001 mV | 0.0062 mV | 0.0005 mV | extracted |
+| Phase margin, gain-of-2 loop | 60 deg | 68.3 deg | 70.9 deg | 65.0 deg | extracted leaves with the straps from the extraction, sub-ADC schematic |
+| Loop crossover |  | 22.5 MHz | 18.2 MHz | 27.6 MHz | extracted |
+| Common-mode loop phase margin | 45 deg | 60.7 deg | 62.2 deg | 56.5 deg | extracted |
 | Bias start-up to half current, worst of both ramps | 10 us | 0.068 us | 0.113 us | 0.045 us | extracted |
 | Bias start-up, drawn bias alone (`laiqor_bias.toml`) | 10 us | 0.068 us | 0.113 us | 0.045 us | extracted |
-| Supply rejection at 1 MHz, input-referred | 50 dB | 66.5 dB | 76.8 dB | 66.1 dB | extracted |
-| Supply rejection, 8 mismatch samples at tt | 50 dB | 57.4 to 71.0 dB | | | extracted |
+| Supply rejection at 1 MHz, input-referred | 50 dB | 67.9 dB | 69.7 dB | 64.4 dB | extracted, sub-ADC schematic |
+| Supply rejection, 8 mismatch samples at tt | 50 dB | 65.5 to 70.1 dB | | | extracted, sub-ADC schematic |
 | OTA DC gain, lowest over ±0.4 V a side | 66 dB | 71.4 dB | 72.1 dB | 68.4 dB | extracted |
 | OTA tail drain-source voltage |  | 0.72 V | 0.52 V | 0.84 V | extracted |
 | OTA supply current |  | 235 uA | 148 uA | 399 uA | extracted |
-| Least and largest clock non-overlap | 2 and 8 ns | 3.21, 3.32 ns | 4.82, 4.99 ns | 2.46, 2.57 ns | schematic |
-| Latch close to ph1 rise | 0.5 ns | 3.23 ns | 4.89 ns | 2.49 ns | schematic |
-| Amplify half | 150 ns | 163.4 ns | 161.8 ns | 164.1 ns | schematic |
-| Comparator decision, 1 mV overdrive | 10 ns | 1.09 ns | 1.53 ns | 0.94 ns | schematic |
+| vcmi while converting |  | 0.463 to 0.480 V | 0.331 to 0.350 V | 0.694 to 0.718 V | transistors, core and bias extracted |
+| Summing nodes' common mode at the end of each amplify half |  | 0.392 to 0.481 V | 0.270 to 0.350 V | 0.622 to 0.716 V | transistors, core and bias extracted |
+| Least and largest clock non-overlap | 2 and 8 ns | 3.24, 3.34 ns | 4.92, 5.09 ns | 2.48, 2.57 ns | schematic, driving the extracted core |
+| Latch close to ph1 rise | 0.5 ns | 3.23 ns | 4.94 ns | 2.54 ns | schematic, driving the extracted core |
+| Amplify half | 150 ns | 163.4 ns | 161.7 ns | 164.1 ns | schematic, driving the extracted core |
+| Comparator decision, 1 mV overdrive | 10 ns | 1.09 ns | 1.54 ns | 0.95 ns | schematic |
 | Sub-ADC trip points | ±0.2 V within 50 mV | ±199.3 mV | ±199.5 mV | ±198.7 mV | schematic |
-| Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic |
+| Phase-driver gate errors (504 checks) | 0 | 0 | 0 | 0 | schematic, driving the extracted core |
+| Slowest phase-driver gate edge, 10 to 90% |  | 0.224 ns | 0.307 ns | 0.210 ns | schematic, driving the extracted core |
 | Sequencer bench: failures, conversions, unknown outputs after reset | 0, 1000, 0 | 0, 1627, 0 | | | RTL |
 | SFDR after compensation, 119.98 kHz at -0.5 dBFS | 66 dBc (72 stretch) | 77.1 dBc | 75.2 dBc | 76.9 dBc | model |
 | SFDR after compensation, 8 mismatch samples at tt | 66 dBc | 72.5 to 81.1 dBc | | | model |
@@ -85,14 +88,18 @@ on the tree of commit 2fc6228, which changes only the model bench's files agains
 | First residue, model against transistors, referred to the input | 1 LSB | 0.25 LSB | 0.37 LSB | 0.13 LSB | model and extracted core |
 | Largest move of a training record's fundamental by the fit | 0.1 dB | 0.005 dB | 0.006 dB | 0.006 dB | model |
 | The same, 8 mismatch samples at tt | 0.1 dB | 0.0004 to 0.012 dB | | | model |
-| Routed sequencer: worst setup and hold slack, violations | 0, 0, 0 | 157.7 ns, 0.117 ns, 0 | | | flow, slow and fast corners |
+| Routed sequencer: worst setup and hold slack, violations, clock gates | 0, 0, 0, 2 | 159.0 ns, 0.096 ns, 0, 2 | | | flow, slow and fast corners |
+
+The residue error at tt reads 0 in the bench's seven digits: the residue 150 ns into the amplify
+half equals its value at the end of it (0.8014106 V), while the run's saved points show it within
+0.4 uV of that value from 150 ns on (`settle_residue.txt` of that run).
 
 The staircase at tt reads:
 
-| Level | Code | Error after endpoint fit |
+| Level, in the order converted | Code | Error after endpoint fit |
 |---|---|---|
+| -0.500 V (the first conversion after reset) | 192 | -0.43 LSB |
 | -0.760 V | 26 | 0.00 LSB |
-| -0.500 V | 192 | -0.43 LSB |
 | -0.200 V | 384 | -0.47 LSB |
 | -0.030 V | 493 | -0.30 LSB |
 | +0.030 V | 532 | +0.30 LSB |
@@ -100,7 +107,7 @@ The staircase at tt reads:
 | +0.500 V | 833 | +0.43 LSB |
 | +0.760 V | 999 | 0.00 LSB |
 
-ff_hot reads the same eight codes, and ss_cold reads 193 at -0.5 V. The staircase's plot over the
+ff_hot reads the same eight codes, and ss_cold reads 385 at -0.2 V. The staircase's plot over the
 corners and samples is `doc/laiqor_staircase.png` (`make plots`). Every row of the specification is
 met; the budgets and crossed-corner results that are not are listed in `signoff/pending`.
 
@@ -112,14 +119,20 @@ after `rst_n`. While `rst` is asserted the OTA holds outp and outn at vcm, turns
 off and holds its common-mode control node at the bias voltage, and the sequencer's role word (that
 of P10) resets both capacitor sets and the summing nodes in every idle half. The clock must run
 during reset. The staircase, settle and psrr benches start from their operating point with reset
-asserted and set no initial condition.
+asserted and set no initial condition, settle and psrr with every gate already in its first idle
+half (design notes, Supply rejection that followed the solver's path). The first conversion after
+reset samples -0.5 V, inside the endpoint fit, so its own error shows. After power-up the summing
+nodes pull vcmi down by charge sharing, and it needs about 2 us to recover, so `rst_n` must stay
+low at least 2 us after the bias has started (design notes, vcmi after reset and while converting).
 
 | Figure | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Reset release (rst_n) to the first valid code | 4.90 us | 4.90 us | 4.90 us | transistors, core and bias extracted |
-| avdd bounce after the first conversion, peak to peak | 8.8 mV | 7.3 mV | 11.0 mV | transistors, core and bias extracted |
+| Error of the first conversion after reset (-0.5 V) | -0.43 LSB | -0.43 LSB | -0.43 LSB | transistors, core and bias extracted |
+| vcmi in reset (0.4 us) and while converting | 0.451; 0.463 to 0.480 V | 0.326; 0.331 to 0.350 V | 0.400; 0.694 to 0.718 V | transistors, core and bias extracted |
+| avdd bounce after the first conversion, peak to peak | 9.9 mV | 8.1 mV | 12.3 mV | transistors, core and bias extracted |
 | dvdd bounce after the first conversion, peak to peak | 1.8 mV | 1.3 mV | 2.6 mV | transistors, core and bias extracted |
-| Staircase time points | 32673 | 32662 | 33426 | transistors, core and bias extracted |
+| Staircase time points | 33474 | 33519 | 33620 | transistors, core and bias extracted |
 
 The role and decision latches hold their state by charge for half a period. With the clock stopped
 and every latch input at the other level, the first latch is lost after 0.28 us at ff_hot
@@ -261,18 +274,18 @@ switching activity, and the power while converting, with the coefficient pins st
 
 | Figure | Before clock gating | With clock gating | Source |
 |---|---|---|---|
-| Worst setup slack, slow and fast corners | 157.7 ns | FLOW_SETUP | routed sequencer |
-| Worst hold slack, slow and fast corners | 0.117 ns | FLOW_HOLD | routed sequencer |
-| Routed violations (DRC markers and antenna nets) | 0 | FLOW_VIOLATIONS | routed sequencer |
-| Standard-cell area | 69,538 um2 in a 420 um die | FLOW_AREA um2 in a 380 um die | routed sequencer |
-| Clock gates | 0 | FLOW_GATES | routed netlist |
-| Power, slow and fast corners, flow's default activity | 0.333 and 0.612 mW | FLOW_POWER mW | routed sequencer |
-| Power while converting, coefficient pins still, slow and fast | 0.301 and 0.563 mW | FLOW_CONVERTING mW | routed sequencer |
+| Worst setup slack, slow and fast corners | 157.7 ns | 159.0 ns | routed sequencer |
+| Worst hold slack, slow and fast corners | 0.117 ns | 0.096 ns (shadow shift chain) | routed sequencer |
+| Routed violations (DRC markers and antenna nets) | 0 | 0 | routed sequencer |
+| Standard-cell area | 69,538 um2 in a 420 um die | 59,855 um2 in a 380 um die | routed sequencer |
+| Clock gates | 0 | 2 | routed netlist |
+| Power, slow and fast corners, flow's default activity | 0.333 and 0.612 mW | 0.287 and 0.527 mW | routed sequencer |
+| Power while converting, coefficient pins still, slow and fast | 0.301 and 0.563 mW | 0.070 and 0.187 mW | routed sequencer |
 
 The figures before clock gating are from the flow bench in `.ci/run` on commit 94f843f (2026-12-21).
 The power while converting before gating comes from a flow run on the ungated RTL (2026-12-22),
 whose other figures equal those, with the new timing script rerun on its routed database, because
-that bench did not print it. The figures with clock gating are from FLOW_RUN.
+that bench did not print it. The figures with clock gating are from the flow bench in `.ci/run` on commit 532f9fd (2026-12-22).
 The flow's default activity takes `coef_shift` to be high about half the time and works out a copy
 enable of about half, so it clocks the banks almost as often as before; with the pins still, as in
 conversion, both banks stop. The banks keep their asynchronous reset, so a load before a whole set
@@ -323,6 +336,12 @@ beside the locked corners, and the staircase at the two crossings of passives ag
 to `signoff/laiqor.toml`). The drawn cells are extracted, the others are schematics. These runs
 came before the core's own extraction with its fingers joined and before the 20 ns staircase steps,
 so settle, psrr and the staircase there used signoff's extraction with one transistor a finger.
+They also came before the repairs of 2026-12-22 (the sub-ADC and the core as bench loads, the
+clock wire loads, psrr's start and tolerance) and were not run again, except the clocks bench at
+ff_cold, which now reads 2.20 and 2.28 ns with the core as its load (`signoff sim ... clocks
+--corner ff_hot --at temp=-40`). The psrr figures below were read from an operating point that
+left the summing nodes floating (design notes, Supply rejection that followed the solver's path),
+so they are not comparable with the Results.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -366,20 +385,26 @@ with XSPICE and the Icarus co-simulation library, xschem, Magic, Netgen, KLayout
 OpenROAD and Yosys with OpenROAD-flow-scripts (found through `$FLOW_HOME`), GNU make and Python 3
 with pytest, NumPy and matplotlib (`requirements.txt`). The SKY130 PDK is found through `$PDK_ROOT`.
 
-| Command | What it does |
-|---|---|
-| `make` | netlists every xschem leaf into `build/xschem/`, builds the drawn cells' GDS into `build/layout/`, extracts the drawn core into `build/extracted/` and compiles the sequencer for co-simulation |
-| `make test` | the above, then the project's own tests (pytest) |
-| `make run` | the staircase at tt: prints the eight codes, their errors and the power |
-| `make layout-png` | the layout pictures in `doc/` |
-| `make staircase-r1` | the staircase at ff_hot with 1 ps bridge delays (outside CI) |
-| `make blocks` | the block benches at every corner (outside CI) |
-| `make flow` | places and routes the sequencer in `build/flow/` and times it at the slow and fast corners |
-| `make crossings` | each block's shortest bench at the crossed corners, and the staircase at the two passive crossings (outside CI) |
-| `make plots` | the layout pictures, then the datasheet's plots in `doc/` (staircase, settling, loop gain, spectrum) from the run folders that `signoff run` or `signoff sim` leave in `build/signoff/`; `python3 scripts/plots.py --build DIR` reads another build |
-| `signoff sim signoff/laiqor.toml model --corner tt --samples 0` | the error model at one corner: block runs, fit, scores and agreement, about 2 CPU-minutes |
-| `python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells CELL...` | device area (gates, resistor bodies, MIM plates) through a cell's hierarchy |
-| `.ci/run` | installs what it needs, runs `make test`, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| Command | What it does | Time |
+|---|---|---|
+| `make` | netlists every xschem leaf into `build/xschem/`, builds the drawn cells' GDS into `build/layout/`, extracts the drawn core, its leaves and the straps between them into `build/extracted/` and compiles the sequencer for co-simulation | 20 s |
+| `make test` | the above, then the project's own tests (pytest), the layout matching check on the built GDS among them | 1 min |
+| `make run` | the staircase at tt: prints the eight codes, their errors and the power | about 8 min, silent while ngspice runs |
+| `make layout-png` | the layout pictures in `doc/` | seconds |
+| `make staircase-r1` | the staircase at ff_hot with 1 ps bridge delays (outside CI) | about 8 min |
+| `make blocks` | the block benches at every corner, one after another (outside CI) | about 6 min |
+| `make flow` | places and routes the sequencer in `build/flow/` and times it at the slow and fast corners | about 6 min |
+| `make crossings` | each block's shortest bench at the crossed corners, and the staircase at the two passive crossings (outside CI) | not timed whole; its two staircases take about 8 to 10 min each |
+| `make plots` | the layout pictures, then the datasheet's plots in `doc/` (staircase, settling, loop gain, spectrum) from the run folders that `signoff run` or `signoff sim` leave in `build/signoff/`; `python3 scripts/plots.py --build DIR` reads another build | seconds |
+| `signoff sim signoff/laiqor.toml model --corner tt --samples 0` | the error model at one corner: block runs, fit, scores and agreement | about 2 min |
+| `python3 scripts/layout_matching.py` | the matching of the built array and input pair: centroids, dummy ring, mirrored sets | 1 s |
+| `python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells CELL...` | device area (gates, resistor bodies, MIM plates) through a cell's hierarchy | seconds |
+| `.ci/run` | installs what it needs, runs `make test`, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` | about 32 min on 8 cores |
+
+Times are wall-clock times on the 8-core machine of 2026-12-22: `make` and `make test` in a fresh
+clone with a CI run beside them, the staircase, the model and the blocks from the CPU table below
+(`make blocks` is the sum of its benches), `make flow` from the flow bench's runs, `.ci/run` from
+the last CI run below.
 
 ## Sign-off
 
@@ -391,12 +416,12 @@ of its locked limits:
 | Configuration | Kind | Contents |
 |---|---|---|
 | `signoff/laiqor.toml` | models | every row of the specification at tt, ss_cold and ff_hot and over 8 mismatch samples at tt, with the drawn cells extracted |
-| `signoff/laiqor_mdac.toml` | analog | DRC, LVS and extraction of the drawn core, and `residue_settling` on it |
+| `signoff/laiqor_mdac.toml` | analog | DRC, LVS and extraction of the drawn core, and `residue_settling` on it, with about 65 fF of MIM a side for the sub-ADC, which is not drawn yet (`benches/settle_core.sp`) |
 | `signoff/laiqor_bias.toml` | analog | DRC, LVS and extraction of the drawn bias (with the drawn OTA as its load), and `bias_startup` on it |
 
 `signoff/laiqor.toml` adds rows of the project's own for the budget lines that the design review tied
 to a run (OTA gain, clock non-overlap and latch margin, comparator thresholds and decision time,
-phase-driver logic, supply rejection under mismatch) and for the compensation fit's move of the
+phase-driver logic, supply rejection under mismatch, the routed sequencer's two clock gates) and for the compensation fit's move of the
 fundamental (at most 0.1 dB at every corner and sample). Four planted faults, patches in
 `tests/faults/`, must each turn a passing item into a failing one: the bias start-up device wired to
 the wrong net in schematic and layout alike (`bias_startup` row), one feedback unit of capacitor set
@@ -408,33 +433,42 @@ pull-up's gate drawn on the wrong rail (LVS of the drawn bias).
 
 User time of one run alone, one thread a run, through `signoff sim signoff/laiqor.toml BENCH
 --corner C --samples 0` (with signoff's own start-up), on the 8-core machine that ran CI on
-2026-12-21, tree of commit 94f843f. The staircase and the model were timed at ss_cold, their slowest
-corner, and the others at tt. The staircase at ss_cold took 32,682 time points, as in the earlier
-runs on this tree, but a third of the CPU time that an earlier session's machine measured (995 s on
-the tree of commit 4d1fd97), so figures from different machines must not be compared.
+2026-12-22, tree of commit 532f9fd. The staircase and the model were timed at ss_cold, their slowest
+corners, and the others at tt. Figures from different days or machines must not be compared: the
+staircase of commit c763c4d took 448 CPU-seconds at ss_cold here on the same day, with one other run
+beside it, where the README of that tree gave 310 s alone.
 
 | Bench | CPU time alone | Runs in CI | Budget |
 |---|---|---|---|
-| staircase | 310 s (ss_cold) | 11 (3 corners, 8 samples) | 4 min, missed |
-| model | 115 s (ss_cold), of which about 43 s the core's parameter run, 48 s its agreement run, 13 s the sub-ADC, 10 s the OTA and switch runs with signoff's start-up, and 1 s the model's Python | 14 (3 corners, 8 samples, and the planted capacitor fault at 3 corners) | 3 min |
-| settle | 45 s | 6 (3 corners in each of two configurations) | 1 min |
-| psrr | 33 s | 11 (3 corners, 8 samples) | 1 min |
+| staircase | 587 s (ss_cold), 451 s (tt) | 11 (3 corners, 8 samples) | 4 min, missed |
+| model | 125 s (ss_cold) | 14 (3 corners, 8 samples, and the planted capacitor fault at 3 corners) | 3 min |
+| psrr | 73 s (59 s at ss_cold) | 11 (3 corners, 8 samples) | 1 min, missed |
+| settle | 69 s | 6 (3 corners in each of two configurations) | 1 min, missed |
+| phase_driver | 50 s | 3 | 1 min |
+| clocks | 29 s | 3 | 1 min |
 | startup | 27 s | 9 (two configurations and the planted start-up fault) | 1 min |
 | comparator | 24 s | 3 | 1 min |
-| clocks | 20 s | 3 | 1 min |
-| phase_driver | 16 s | 3 | 1 min |
-| loop | 10 s | 3 | 1 min |
+| loop | 11 s | 3 | 1 min |
 | ota_gain | 3.2 s | 3 | 1 min |
 | logic | 2.8 s | 2 (with the planted logic fault) | 1 min |
-| flow | 612 s on two threads, 6 min on the clock (`make flow`, with one staircase beside it) | 1 | in the 120 CPU-minutes |
+| flow | about 10 CPU-minutes on two threads, 5 to 7 minutes on the clock | 1 | in the 120 CPU-minutes |
 
-`.ci/run` in a clean clone of commit 94f843f, with nothing else on the machine, took 1279 s
-(21.3 minutes) after the installs and 8217 CPU-seconds (137 CPU-minutes, user and system). That
-meets the 30-minute aim on 8 cores but not the budget of 120 CPU-minutes for the whole of CI, and
-the staircase misses its 4 CPU-minute line, so both stay in `signoff/pending`. A 2-core machine
-would need about 70 minutes, inside CI's limit of 120. On eight cores or more `.ci/run` gives each
-configuration five runs more than the machine has cores, so that the eleven staircase runs start
-together; below eight it gives one run a core.
+`.ci/run` in a clean clone of commit 532f9fd, with nothing else on the machine, took 1931 s
+(32.2 minutes) after the installs and 12,493 CPU-seconds (208 CPU-minutes, user and system). That
+is inside the 45 minutes that this tree allows on 8 cores but misses the plan's 30-minute aim and
+its budget of 120 CPU-minutes for the whole of CI, and the staircase, psrr and settle miss their
+lines, so all stay in `signoff/pending`. A 2-core machine would need up to about 105 minutes, inside CI's
+limit of 120. On eight cores or more `.ci/run` gives each configuration five runs more than the
+machine has cores, so that the eleven staircase runs start together; below eight it gives one run
+a core.
+
+The settle, psrr and clocks benches grew when the sub-ADC and the core became their loads, and
+psrr again when its tolerance was tightened to reltol 1e-6. At a largest step of 0.2 ns settle took
+36 s but its figure moved from below 0.0001 to 0.0039 mV at tt, and at reltol 1e-5 psrr took 52 s
+but one sample moved by 0.085 dB, so neither was kept (design notes, Settle's step and Supply
+rejection that followed the solver's path). The staircase took 545 s at ss_cold with the clock
+generator's earlier wire loads (with a few short runs beside it for its first minutes), so about 40 s of its growth comes from them; the rest was not
+traced.
 
 The staircase's CPU time was cut by supply decoupling, a trtol of 3, leaner phase drivers, steps of
 up to 20 ns between clock edges, the core's own extraction with its fingers joined and the KLU
