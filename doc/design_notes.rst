@@ -297,12 +297,13 @@ False operating points in the AC benches
 Matching that nothing checked (2026-12-22)
    One column of the array changed from S F F S to S F S F keeps four units of each kind, passes
    LVS and every simulation, and moves the p-side Cs and Cf centroids 4.75 um apart. The same held
-   for an A A B B input pair or a missing dummy. ``scripts/layout_matching.py`` now reads the built
-   GDS through Magic's extraction and classifies every MIM unit and input-pair finger by the nets it
-   reaches (summing node through the set's top-plate switch, bottom plate through the set's Cs or
-   Cf output switch, both plates on avss for a dummy). ``make test`` runs it on the built cells and
-   on copies of the layout scripts with a deliberate defect from ``tests/cases/layout_*.patch``,
-   each rebuilt with Magic (``python3 -m pytest tests/test_layout_matching.py``, 2026-12-22):
+   for an A A B B input pair or a missing dummy. ``scripts/layout_matching.py`` now reads the device
+   records of the flat extraction that ``make extracted`` writes of the built GDS, and classifies
+   every MIM unit and input-pair finger by the nets it reaches (summing node through the set's
+   top-plate switch, bottom plate through the set's Cs or Cf output switch, both plates on avss for
+   a dummy). ``make test`` runs it on the built cells and on copies of the layout scripts with a
+   deliberate defect from ``tests/cases/layout_*.patch``, each rebuilt and extracted with Magic
+   (``python3 -m pytest tests/test_layout_matching.py``, 2026-12-22):
 
    ======================================== ==========================================================
    Layout                                   Check

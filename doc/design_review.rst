@@ -302,7 +302,7 @@ remaining blocks' layout.
      - serious
      - Nothing checks the drawn matching. A column of the array changed from S F F S to S F S F
        passes LVS and every simulation, and moves the p-side Cs and Cf centroids 4.75 um apart.
-     - ``scripts/layout_matching.py`` reads the built GDS through Magic's extraction, classifies
+     - ``scripts/layout_matching.py`` reads the device records of ``make extracted``, classifies
        each unit and input-pair finger by the nets it reaches, and checks each set's Cs and Cf
        centroids per side, the 28 dummies on avss, set B as the mirror of set A and the input
        pair's common centroid. The OTA's mirrored groups and the bias are not checked.

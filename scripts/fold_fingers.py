@@ -18,10 +18,9 @@ the parasitic capacitances are copied unchanged, and the subcircuit takes the ce
     python3 scripts/fold_fingers.py CELL IN.spice OUT.spice
 
 A line that this script can't read stops it with an error: nothing is dropped silently. A
-transistor's parameters must be w, l, ad, as, pd and ps, which Magic writes for every finger, and
-may add m or mult (a finger drawn as that many parallel copies, counted as that many fingers; both
-must agree when both are given) and nf=1. Any other parameter, or nf above 1, stops the script with
-the device and the parameter named, because this script would have no place to put it.
+transistor's parameters must be w, l, ad, as, pd and ps, which Magic writes for every finger, with
+nf, m or mult allowed only at 1. Any other parameter, or a device already folded or multiplied,
+stops the script with the device and the parameter named, because it would have no place to put it.
 """
 
 import re
@@ -54,7 +53,7 @@ MULTIPLIERS = ("m", "mult")
 
 
 def parameters(text):
-    """The finger's parameters by lower-case name, and the number of copies it stands for."""
+    """The finger's parameters by lower-case name."""
     values = {}
     for name, value in PARAMETER.findall(text):
         name = name.lower()
@@ -73,15 +72,10 @@ def parameters(text):
     for needed in NEEDED:
         if needed not in values:
             raise Unreadable(f"no {needed}")
-    if values.get("nf", 1) != 1:
-        raise Unreadable(f"nf={values['nf']:g}, a device that is already folded")
-    given = {values[name] for name in MULTIPLIERS if name in values}
-    if len(given) > 1:
-        raise Unreadable(f"m and mult differ ({values['m']:g} and {values['mult']:g})")
-    copies = given.pop() if given else 1.0
-    if copies < 1 or copies != int(copies):
-        raise Unreadable(f"multiplier {copies:g} is not a whole number of copies")
-    return values, int(copies)
+    for name in ("nf",) + MULTIPLIERS:
+        if values.get(name, 1) != 1:
+            raise Unreadable(f"{name}={values[name]:g}, a device that is already folded or multiplied")
+    return values
 
 
 def fold(lines, cell):
@@ -103,7 +97,7 @@ def fold(lines, cell):
         if match:
             name, drain, gate, source, bulk, model, rest = match.groups()
             try:
-                values, copies = parameters(rest)
+                values = parameters(rest)
             except Unreadable as error:
                 raise Unreadable(f"{name}: {error}") from None
             key = (model, gate, bulk, frozenset((drain, source)), values["w"], values["l"])
@@ -114,12 +108,12 @@ def fold(lines, cell):
                 body.append(key)
             device = devices[key]
             same_way = drain == device["drain"]
-            device["fingers"] += copies
-            device["ad"] += copies * (values["ad"] if same_way else values["as"])
-            device["pd"] += copies * (values["pd"] if same_way else values["ps"])
-            device["as"] += copies * (values["as"] if same_way else values["ad"])
-            device["ps"] += copies * (values["ps"] if same_way else values["pd"])
-            fingers += copies
+            device["fingers"] += 1
+            device["ad"] += values["ad"] if same_way else values["as"]
+            device["pd"] += values["pd"] if same_way else values["ps"]
+            device["as"] += values["as"] if same_way else values["ad"]
+            device["ps"] += values["ps"] if same_way else values["pd"]
+            fingers += 1
             continue
         if line.startswith("X") and "fet" in line:
             raise Unreadable(f"a transistor line that this script can't read: {line}")

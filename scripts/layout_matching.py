@@ -1,19 +1,17 @@
 #!/usr/bin/env python3
-"""Drawn matching of the capacitor array and of the OTA's input pair, read from the built GDS
-through Magic's flat extraction: what each unit and finger is comes from the nets it reaches, and
-where it sits from its device record.
+"""Drawn matching of the capacitor array and of the OTA's input pair, read from the device records
+of the flat extraction that `make extracted` writes (scripts/extract_flat.tcl): what each unit and
+finger is comes from the nets it reaches, and where it sits from its device record.
 
-    python3 scripts/layout_matching.py [GDS...]
+    python3 scripts/layout_matching.py [EXT...]
 
-Each file's name gives its cell (laiqor_mdac_array or laiqor_ota). With no file, both leaves under
-build/layout are checked. The exit status is 1 when a check fails and 2 when a file can't be read.
+Each file is CELL_flat.ext, whose name gives its cell (laiqor_mdac_array or laiqor_ota). With no
+file, both leaves' records under build/extracted are checked. The exit status is 1 when a check
+fails and 2 when a file can't be read.
 """
 
-import os
 import re
-import subprocess
 import sys
-import tempfile
 from collections import defaultdict
 from pathlib import Path
 
@@ -123,52 +121,6 @@ def parse_ext(text):
     if not devices:
         raise Unreadable("no device records")
     return devices
-
-
-def magicrc():
-    if os.environ.get("MAGICRC"):
-        return Path(os.environ["MAGICRC"])
-    if not os.environ.get("PDK_ROOT"):
-        raise Unreadable("neither MAGICRC nor PDK_ROOT is set")
-    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-
-
-def extract(gds, cell):
-    """Flatten the cell read from gds, extract its devices and nets, and return the .ext text."""
-    gds = Path(gds).resolve()
-    if not gds.is_file():
-        raise Unreadable(f"{gds}: no such file")
-    rc = magicrc()
-    if not rc.is_file():
-        raise Unreadable(f"{rc}: no such file")
-    with tempfile.TemporaryDirectory(prefix="layout_matching_") as folder:
-        script = Path(folder) / "extract.tcl"
-        script.write_text(
-            "crashbackups stop\n"
-            "drc off\n"
-            f"gds read {{{gds}}}\n"
-            f"load {cell}\n"
-            "select top cell\n"
-            f"flatten {cell}_flat\n"
-            f"load {cell}_flat\n"
-            "extract do local\n"
-            "extract no all\n"
-            "extract all\n"
-            "quit -noprompt\n"
-        )
-        try:
-            run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                                 cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                                 text=True, timeout=300)
-        except FileNotFoundError as error:
-            raise Unreadable("magic is not on the PATH") from error
-        except subprocess.TimeoutExpired as error:
-            raise Unreadable(f"magic timed out on {gds}") from error
-        ext = Path(folder) / f"{cell}_flat.ext"
-        if run.returncode != 0 or not ext.is_file():
-            raise Unreadable(f"magic failed on {gds} (exit {run.returncode}): "
-                             f"{run.stderr.strip()[-400:]}")
-        return ext.read_text()
 
 
 def close(a, b):
@@ -376,10 +328,14 @@ def check_ota(devices, report):
 def check(paths):
     report = Report()
     for path in paths:
-        cell = Path(path).stem
+        cell = Path(path).stem.removesuffix("_flat")
         if cell not in CELLS:
             raise Unreadable(f"{path}: no matching rules for a cell named {cell}")
-        devices = parse_ext(extract(path, cell))
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise Unreadable(f"{path}: {error.strerror.lower()}") from None
+        devices = parse_ext(text)
         if cell == "laiqor_mdac_array":
             check_array(devices, report)
         else:
@@ -388,7 +344,7 @@ def check(paths):
 
 
 def main(argv):
-    paths = argv or [str(ROOT / "build" / "layout" / f"{cell}.gds") for cell in CELLS]
+    paths = argv or [str(ROOT / "build" / "extracted" / cell / f"{cell}_flat.ext") for cell in CELLS]
     try:
         report = check(paths)
     except Unreadable as error:

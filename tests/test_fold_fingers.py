@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import fold_fingers  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "fingers.spice"
-MULTIPLIED = ROOT / "tests" / "cases" / "fingers_multiplied.spice"
 
 
 def folded():
@@ -64,22 +63,6 @@ def test_rest_unchanged():
         assert kept in out
 
 
-def test_multiplied_fingers_count_as_copies():
-    lines = MULTIPLIED.read_text().splitlines(True)
-    out, fingers, devices = fold_fingers.fold(lines, "cell")
-    assert (fingers, devices) == (6, 2)
-    nets, values = device(out, "X0")
-    assert nets == ["out", "in", "avss", "avss", "sky130_fd_pr__nfet_01v8"]
-    assert values["m"] == 3 and values["mult"] == 3
-    # two copies of X0 and X1 reversed, whose source (0.3) lies on out
-    assert values["ad"] == pytest.approx((2 * 0.3 + 0.3) / 3)
-    assert values["as"] == pytest.approx((2 * 0.6 + 0.9) / 3)
-    assert values["pd"] == pytest.approx((2 * 2.6 + 2.6) / 3)
-    assert values["ps"] == pytest.approx((2 * 5.2 + 7.8) / 3)
-    _, pfet = device(out, "X2")
-    assert pfet["m"] == 3 and pfet["ad"] == pytest.approx(0.58) and pfet["w"] == pytest.approx(2)
-
-
 @pytest.mark.parametrize("bad, says", [
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 nf=2\n", "already folded"),
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 w=1 l=1\n", "no ps"),
@@ -88,10 +71,10 @@ def test_multiplied_fingers_count_as_copies():
      "X9: unknown parameter sa"),
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 nrd=0.29\n",
      "X9: unknown parameter nrd"),
-    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 m=2 mult=3\n",
-     "m and mult differ"),
-    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 m=1.5\n",
-     "not a whole number"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 m=2\n",
+     "m=2, a device that is already folded or multiplied"),
+    ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 mult=3\n",
+     "mult=3, a device that is already folded or multiplied"),
     ("X9 a b c d sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=1 w=2\n", "given twice"),
     ("L1 a b 1n\n", "can't read"),
 ])

@@ -22,27 +22,33 @@ def run(*paths, env=None):
                           text=True, timeout=300, env=env)
 
 
+def magic(folder, script, env=None):
+    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300,
+                          env=env)
+
+
 def build_patched(folder, cell, patch):
+    """The cell's GDS from a patched copy of its script, extracted as `make extracted` does."""
     (folder / "layout").mkdir()
     (folder / "build" / "layout").mkdir(parents=True)
     shutil.copy(ROOT / "layout" / f"{cell}.tcl", folder / "layout")
     applied = subprocess.run(["patch", "-p1", "-i", str(CASES / patch)], cwd=folder,
                              capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    rc = str(layout_matching.magicrc())
-    built = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, f"layout/{cell}.tcl"],
-                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=300)
-    gds = folder / "build" / "layout" / f"{cell}.gds"
-    assert built.returncode == 0 and gds.is_file(), built.stderr[-400:]
-    return gds
+    built = magic(folder, f"layout/{cell}.tcl")
+    assert built.returncode == 0 and (folder / "build" / "layout" / f"{cell}.gds").is_file(), built.stderr[-400:]
+    extracted = magic(folder, ROOT / "scripts" / "extract_flat.tcl", env=dict(os.environ, CELL=cell))
+    ext = folder / "build" / "extracted" / cell / f"{cell}_flat.ext"
+    assert extracted.returncode == 0 and ext.is_file(), extracted.stderr[-400:]
+    return ext
 
 
 # built design
 
 def test_built_leaves_pass():
-    result = run(ROOT / "build" / "layout" / "laiqor_mdac_array.gds",
-                 ROOT / "build" / "layout" / "laiqor_ota.gds")
+    result = run()
     assert result.returncode == 0, result.stdout + result.stderr
     for group in ("A p", "A n", "B p", "B n"):
         assert f"pass  set {group}: Cs-Cf centroid distance 0.000 um" in result.stdout
@@ -87,33 +93,26 @@ def test_patched_copy_fails(tmp_path, patch, cell, expected):
 
 # inputs that must stop the check
 
-def test_missing_gds(tmp_path):
-    result = run(tmp_path / "laiqor_ota.gds")
+def test_missing_records(tmp_path):
+    result = run(tmp_path / "laiqor_ota_flat.ext")
     assert result.returncode == 2
     assert "no such file" in result.stdout
 
 
 def test_unknown_cell(tmp_path):
-    gds = tmp_path / "laiqor_bias.gds"
-    gds.write_bytes(b"")
-    result = run(gds)
+    ext = tmp_path / "laiqor_bias_flat.ext"
+    ext.write_text("")
+    result = run(ext)
     assert result.returncode == 2
     assert "no matching rules for a cell named laiqor_bias" in result.stdout
 
 
-def test_no_magic(tmp_path):
-    env = dict(os.environ, PATH=str(tmp_path))
-    result = run(ROOT / "build" / "layout" / "laiqor_ota.gds", env=env)
+def test_empty_records(tmp_path):
+    ext = tmp_path / "laiqor_ota_flat.ext"
+    ext.write_text("")
+    result = run(ext)
     assert result.returncode == 2
-    assert "magic is not on the PATH" in result.stdout
-
-
-def test_empty_gds_has_no_devices(tmp_path):
-    gds = tmp_path / "laiqor_ota.gds"
-    gds.write_bytes(b"")
-    result = run(gds)
-    assert result.returncode == 2
-    assert "magic failed" in result.stdout
+    assert "no scale line" in result.stdout
 
 
 # the device records

@@ -312,7 +312,7 @@ pair. The OTA is 80 um wide under a 111 um array, so about 17% of the core's box
 MIM capacitors sit beside its devices. Redrawing it at the array's width with its capacitors over
 its devices is left to the work that draws the remaining blocks. DRC (the kit's KLayout deck and
 Magic's full rules) and LVS pass for every drawn cell in both analog configurations.
-`scripts/layout_matching.py` checks the drawn matching on the built GDS in `make test`: each set's
+`scripts/layout_matching.py` checks the drawn matching in `make test`, from the device records of the built GDS that `make extracted` writes: each set's
 Cs and Cf centroids per side, the dummy ring on avss, set B as the mirror of set A and the input
 pair's common centroid (design notes, Matching that nothing checked).
 
@@ -397,7 +397,7 @@ with pytest, NumPy and matplotlib (`requirements.txt`). The SKY130 PDK is found 
 | `make crossings` | each block's shortest bench at the crossed corners, and the staircase at the two passive crossings (outside CI) | not timed whole; its two staircases take about 8 to 10 min each |
 | `make plots` | the layout pictures, then the datasheet's plots in `doc/` (staircase, settling, loop gain, spectrum) from the run folders that `signoff run` or `signoff sim` leave in `build/signoff/`; `python3 scripts/plots.py --build DIR` reads another build | seconds |
 | `signoff sim signoff/laiqor.toml model --corner tt --samples 0` | the error model at one corner: block runs, fit, scores and agreement | about 2 min |
-| `python3 scripts/layout_matching.py` | the matching of the built array and input pair: centroids, dummy ring, mirrored sets | 1 s |
+| `python3 scripts/layout_matching.py` | the matching of the built array and input pair from `make extracted`'s device records: centroids, dummy ring, mirrored sets | 1 s |
 | `python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells CELL...` | device area (gates, resistor bodies, MIM plates) through a cell's hierarchy | seconds |
 | `.ci/run` | installs what it needs, runs `make test`, then `signoff run` on each configuration in `signoff/` and prints `signoff/pending` | about 32 min on 8 cores |
 
