@@ -56,8 +56,8 @@ Pins
        reset (see Electrical characteristics).
    * - ``clk``
      - in
-     - 3 MHz clock, high for the amplify half. It must run during reset and never stop for longer
-       than the latches hold (see Reset and start-up).
+     - 3 MHz clock, high for the amplify half. It must run during reset and must not stop or slow
+       down, because the latches hold by charge (see Reset and start-up).
    * - ``rst_n``
      - in
      - Reset, active low, asynchronous assertion, released through two flip-flops.
@@ -166,9 +166,11 @@ sharing (to 0.16 V at ff_hot in a trial from the operating point), and its 10 uA
 started, so that ``vcmi`` has recovered by the first sample (Design notes, vcmi after reset and
 while converting).
 
-The role and decision latches have no keeper and hold their state by charge for half a period. A
-clock slower than the lowest frequency below, or a stopped clock, can lose a role bit, and a reset
-restores the state afterwards.
+The role and decision latches have no keeper and hold their state by charge for half a period.
+The clock must therefore run at 3 MHz. A slower or stopped clock can lose a role bit, and at ff_hot
+a latch that holds 0 has been seen to lose its state within half a period of a 1.77 MHz clock
+(schematic, Design notes, Lowest clock read on a coarse time step). A reset restores the state
+afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -189,16 +191,6 @@ restores the state afterwards.
      - 0.113 us
      - 0.045 us
      - run B, extracted
-   * - First latch lost with the clock stopped
-     - 0.25 ms or more
-     - 0.25 ms or more
-     - 0.28 us
-     - run E, schematic
-   * - Lowest clock frequency
-     - 
-     - 
-     - 1.77 MHz
-     - run E, schematic
 
 The time from ``avdd`` reaching 90% to the first valid code has not been run as one simulation. It
 is the bias start-up above, then the wait until ``rst_n`` is released, then 4.90 us, provided that
@@ -325,10 +317,6 @@ and ``vcm`` through 10 Ohm and 2 nH a pin.
        ``--corner tt --samples 8``; run B's model bench printed the same figures
      - 2026-12-21
      - commit 2fc6228, whose model bench reads the top-plate switch at its whole resistance
-   * - E
-     - ``signoff sim signoff/laiqor.toml latch_hold --corner C`` (outside CI)
-     - 2026-12-21
-     - before commit 25288bf
    * - F
      - ``python3 scripts/device_area.py build/xschem/*.spice spice/*.spice --cells ...``, device
        areas summed through the schematics' hierarchy
@@ -357,8 +345,8 @@ Operating conditions
      - 27
      - 125
      - C
-   * - ``clk`` frequency (lowest from run E)
-     - 1.77
+   * - ``clk`` frequency
+     - 3
      - 3
      - 3
      - MHz
@@ -373,8 +361,7 @@ Operating conditions
      - +0.8
      - V
 
-The converter has been run at 3 MHz only. Clocks between 1.77 and 3 MHz are expected to work
-because every phase then lasts longer, but no conversion has been run there.
+No slower clock is specified.
 
 Conversion
 ~~~~~~~~~~

@@ -271,6 +271,23 @@ vcmi after reset and while converting (2026-12-22)
    and vcmi is still recovering when the first input is sampled (1.83 us). The datasheet asks for
    rst_n to be held low at least 2 us after power-up, so that vcmi has recovered by the first sample.
 
+Lowest clock read on a coarse time step (2026-12-22)
+   The ``latch_hold`` bench stops the clock high or low, swaps every driver input and reads when
+   each latch output first passes half supply. At ff_hot it read 0.283 us, and the datasheet gave
+   the matching 1.77 MHz as the lowest clock. A second input pattern, in which only the latches that
+   close on 0 see their input rise to the supply and every other input stays low, read 0.241 us.
+   Neither figure was a bound. The held node leaks slowly, and the output stays low until the node
+   nears half supply and then rises from 10 to 90% in about 16 ns. The bench runs 2 ms with steps
+   of up to 2 us, and in the second pattern's run ngspice took one step of 77 ns across that edge,
+   so the first time point past half supply can come that late. With steps held to 0.5 ns over the
+   first 3 us the bench's own pattern reads 0.236 us and the second 0.240 us. The two patterns lose
+   their state at about the same time, and the bench's 0.283 us was 47 ns late. The datasheet now
+   specifies the clock at 3 MHz only, whose half period (0.167 us) every latch holds, and a stopped
+   clock needs a reset. The bench itself is unchanged and still reads on its coarse step. Runs:
+   ``signoff sim signoff/laiqor.toml latch_hold --corner ff_hot`` on the tree of commit a9cd639,
+   schematic, then the run folder's deck with the second pattern and with the shorter step, outside
+   the project.
+
 Layout
 ------
 

@@ -171,7 +171,7 @@ and a whole CI run in a fresh clone.
    * - C5
      - minor
      - The role and select latches have no keeper, so a stopped or slow clock loses the role state.
-     - The lowest clock frequency is stated, and reset restores the state after a stopped clock.
+     - The clock is specified at 3 MHz only, and a stopped clock needs a reset.
      - ``latch_hold`` bench (outside CI), which stops the clock in either phase and disturbs every
        latch input.
 

@@ -134,11 +134,10 @@ low at least 2 us after the bias has started (design notes, vcmi after reset and
 | dvdd bounce after the first conversion, peak to peak | 1.8 mV | 1.3 mV | 2.6 mV | transistors, core and bias extracted |
 | Staircase time points | 33474 | 33519 | 33620 | transistors, core and bias extracted |
 
-The role and decision latches hold their state by charge for half a period. With the clock stopped
-and every latch input at the other level, the first latch is lost after 0.28 us at ff_hot
-(0.25 ms or more at tt and ss_cold), so the converter needs a clock of at least 1.77 MHz, and
-a reset after a stopped clock (`signoff sim signoff/laiqor.toml latch_hold --corner C` on
-2026-12-21, schematic, outside CI).
+The role and decision latches hold their state by charge for half a period. With the clock stopped,
+a latch holding 0 at ff_hot has been seen to lose its state within half a period of a 1.77 MHz
+clock, so the converter is clocked at 3 MHz only and needs a reset after a stopped clock
+(schematic, design notes, Lowest clock read on a coarse time step).
 
 ## Compensation stage and coefficient port
 
