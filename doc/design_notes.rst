@@ -281,12 +281,14 @@ Lowest clock read on a coarse time step (2026-12-22)
    of up to 2 us, and in the second pattern's run ngspice took one step of 77 ns across that edge,
    so the first time point past half supply can come that late. With steps held to 0.5 ns over the
    first 3 us the bench's own pattern reads 0.236 us and the second 0.240 us. The two patterns lose
-   their state at about the same time, and the bench's 0.283 us was 47 ns late. The datasheet now
-   specifies the clock at 3 MHz only, whose half period (0.167 us) every latch holds, and a stopped
-   clock needs a reset. The bench itself is unchanged and still reads on its coarse step. Runs:
-   ``signoff sim signoff/laiqor.toml latch_hold --corner ff_hot`` on the tree of commit a9cd639,
-   schematic, then the run folder's deck with the second pattern and with the shorter step, outside
-   the project.
+   their state at about the same time, and the bench's 0.283 us was 47 ns late. At tt the bench
+   reads 247 us and at ss_cold every latch holds to the end of its 2 ms, both late by a step of at
+   most 2 us. The datasheet now specifies the clock at 3 MHz only, whose half period (0.167 us)
+   every latch holds at each corner, and a stopped clock needs a reset. The bench itself is
+   unchanged and still reads on its coarse step. Runs: ``signoff sim signoff/laiqor.toml latch_hold
+   --corner C`` on the tree of commit a9cd639 (tt and ss_cold on that of 273ce0b, whose circuits are
+   the same), schematic, then the ff_hot run folder's deck with the second pattern and with the
+   shorter step, outside the project.
 
 Layout
 ------

@@ -173,7 +173,8 @@ and a whole CI run in a fresh clone.
      - The role and select latches have no keeper, so a stopped or slow clock loses the role state.
      - The clock is specified at 3 MHz only, and a stopped clock needs a reset.
      - ``latch_hold`` bench (outside CI), which stops the clock in either phase and disturbs every
-       latch input.
+       latch input, and its deck rerun on a 0.5 ns step at ff_hot (design notes, Lowest clock read
+       on a coarse time step).
 
 Review of the later parts of the plan
 -------------------------------------
